@@ -1,0 +1,67 @@
+eisfall-sense noise: .noise in the P1 and P2 configurations, loops held at DC as in the loop bench
+.include benches/sensor.spice
+.include benches/harness.spice
+.include benches/clocks.spice
+.include benches/codes.spice
+.include benches/open_top.spice
+.param accel=0 imbalance=0 gain=16 trim=64 swap=0
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save outp outn gp gn
+tran 20n 31.25u
+let vcm_out = (v(outp) + v(outn))/2
+let vcm_g = (v(gp) + v(gn))/2
+meas tran cm_tran_p1 find vcm_out at=28.04u
+meas tran g_tran_p1 find vcm_g at=28.04u
+meas tran cm_tran_p2 find vcm_out at=31.136u
+meas tran g_tran_p2 find vcm_g at=31.136u
+echo "cm_tran_p1 = $&cm_tran_p1"
+echo "g_tran_p1 = $&g_tran_p1"
+echo "cm_tran_p2 = $&cm_tran_p2"
+echo "g_tran_p2 = $&g_tran_p2"
+
+* STATIC ANALYSES
+* Holds and rshunt as in the loop bench, P1 first. .noise saves nothing under a save list, so the list is cleared.
+delete all
+alter vhold dc = 1
+alter lhold_gp = 1e9
+alter lhold_gn = 1e9
+alter lhold_sp = 1e9
+alter lhold_sn = 1e9
+alter lhold_cm = 1e9
+
+* P1: the noise that C_DS samples at G when the reset opens
+alter vp1 dc = 1
+alter vp2 dc = 0
+op
+let cm_op = v(outp)/2 + v(outn)/2
+let g_op = v(gp)/2 + v(gn)/2
+echo "cm_op_p1 = $&cm_op"
+echo "g_op_p1 = $&g_op"
+noise v(gp,gn) vprobe_p dec 20 100 1G
+let rms = onoise_total
+echo "p1_rms_at_g = $&rms"
+
+* P2: output noise at the end of the transfer
+alter vp1 dc = 0
+alter vp2 dc = 1
+option rshunt=1e12
+op
+let cm_op = v(outp)/2 + v(outn)/2
+let g_op = v(gp)/2 + v(gn)/2
+echo "cm_op_p2 = $&cm_op"
+echo "g_op_p2 = $&g_op"
+noise v(outp,outn) vprobe_p dec 20 100 1G
+let rms = onoise_total
+echo "p2_rms_out = $&rms"
+
+* feedback factor from the outputs to G, loop broken at the OTA's outputs
+alter vprobe_p ac = 1
+alter vprobe_n ac = -1
+ac lin 1 10k 10k
+let beta = mag((v(gp) - v(gn))/(v(outp) - v(outn)))
+echo "beta_p2 = $&beta"
+.endc
+.end

@@ -1,0 +1,43 @@
+* The macro's blocks placed at bench level, with probe sources between the OTA's outputs (xp, xn) and
+* everything that they drive (outp, outn), so that the loop and noise benches can break and hold the loops.
+* The wiring is that of the macro.
+
+xsensor rdrv sp sn vss sensor accel={accel} imbalance={imbalance}
+xclock p1 p2 p1i p1b p2i p2b drv drvb clk_cmp vdd vss clockgen
+xbias ibias vbp vbpc vbnc vbn vbcm vcm vdd vss bias
+xota gn gp xp xn cmctl vbp vbpc vbnc vbn vdd vss ota
+xcmfb outp outn cmctl vcm vbcm p1i p1b p2i p2b vdd vss cmfb
+xfront sp sn sump sumn gp gn outp outn rdrv vcm p1i p1b drv drvb vdd vss frontend
+xgain sump sumn outp outn vcm gain4 gain3 gain2 gain1 gain0 vdd vss gain_array
+xtrim sump sumn trim6 trim5 trim4 trim3 trim2 trim1 trim0 drv drvb vdd vss trim_array
+xcomp outp outn swap clk_cmp cmp vdd vss comparator
+ccmp_load cmp 0 20f
+
+* LOOP BREAK
+vprobe_p xp outp dc 0 ac 0
+vprobe_n xn outn dc 0 ac 0
+iprobe_p 0 outp dc 0 ac 0
+iprobe_n 0 outn dc 0 ac 0
+
+* DC CLOSURE
+* Bench-only holds close each output to its own G, SUM to VCM, and cmctl to a node that follows the CMFB's
+* DC law: a switch, open through the transient, in series with an inductor. The decks close the switches and
+* raise the inductors from 1 kH to 1 GH, noiseless and open above 100 Hz, for .op, .ac and .noise. With the
+* inductors in the transient, the fast corner stopped at its third clock edge.
+vhold hold 0 dc 0
+.model hold_switch sw vt=0.5 ron=1 roff=1e12
+shold_gp outp hold_gp hold 0 hold_switch
+lhold_gp hold_gp gp 1k
+shold_gn outn hold_gn hold 0 hold_switch
+lhold_gn hold_gn gn 1k
+shold_sp sump hold_sp hold 0 hold_switch
+lhold_sp hold_sp vcm 1k
+shold_sn sumn hold_sn hold 0 hold_switch
+lhold_sn hold_sn vcm 1k
+bcm_law cm_law 0 v = (v(outp) + v(outn))/2 - v(vcm) + v(vbcm)
+shold_cm cm_law hold_cm hold 0 hold_switch
+lhold_cm hold_cm cmctl 1k
+
+* START IN P1
+.param cmctl_start={0.2165 - 0.704*(vdd - 1.2)}
+.ic v(sump)={vcm_nominal} v(sumn)={vcm_nominal} v(gp)={vcm_nominal} v(gn)={vcm_nominal} v(cmctl)={cmctl_start}

@@ -1,0 +1,6 @@
+* Transients start in P1 with the floating nodes at their levels. cmctl starts from a line through its settled
+* level at the three corners (0.301, 0.214 and 0.132 V at 1.08, 1.2 and 1.32 V); a start that is off settles
+* within a few cycles, as the startup bench shows from a supply ramp.
+.param cmctl_start={0.2165 - 0.704*(vdd - 1.2)}
+.ic v(xdut.sump)={vcm_nominal} v(xdut.sumn)={vcm_nominal} v(xdut.gp)={vcm_nominal} v(xdut.gn)={vcm_nominal}
+.ic v(xdut.cmctl)={cmctl_start}

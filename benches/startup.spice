@@ -1,0 +1,27 @@
+eisfall-sense startup: supply ramp over 10 us with clocks running, output common mode each cycle
+.include benches/sensor.spice
+.include cells/ota_core.spice
+.include cells/sense_top.spice
+.include benches/harness.spice
+.include benches/macro.spice
+.include benches/clocks.spice
+.include benches/codes.spice
+.param accel=0 imbalance=0 gain=16 trim=64 swap=0 ramp_from=0
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save outp outn
+tran 20n 156.25u
+let vcm_out = (v(outp) + v(outn))/2
+
+* common mode at the end of each P2, 25 cycles
+let cycle = 0
+while cycle < 25
+  let at = cycle*6.25u + 6.136u
+  meas tran cm find vcm_out at=$&at
+  echo "cm_c$&cycle = $&cm"
+  let cycle = cycle + 1
+end
+.endc
+.end

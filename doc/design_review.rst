@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
+by hand and ran no simulation. Each finding below has its failing case, severity, fix, and the test or run
+that covers it. No requirement was eased. A second round of cases, read from the plan and the
+specification, is at the end; its cases were each run on the circuit where a run could show them.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Slow corner, -100 fF imbalance: the trim drives fell on the comparator's clock edge and kicked its
+       input by about 9 LSB, so both searches ended 12 to 25 fF off.
+     - serious
+     - One drive phase DRV, set by P2 rising and cleared by P1 rising, moves every drive. The comparator
+       fires on P2 falling and the controller changes the code on P1 falling.
+     - ``trim`` bench (offset_after_trim) and the ``quick`` bench's kick figure: VOUT moves by less than
+       0.1 LSB between 50 ns before and after the comparator's clock edge (row comparator_kick).
+   * - Loop and noise benches had no operating point: cmctl, G and SUM in P2 see only capacitors, gates and
+       open switches.
+     - serious
+     - Transients start in P1 with ``.ic`` on cmctl, G and SUM. The loop and noise decks close the loops at
+       DC with bench-only inductors (see the eighth finding).
+     - ``loop`` and ``noise`` benches print the held levels, and the rows loop_operating_point and
+       noise_operating_point fail when output CM or G differ from the settled transient by more than 10 mV.
+   * - ss, 1.08 V, -40 C, MIM at bcs, +5 G: the trim array's common charge and a small C_R raised the input
+       CM by 60 to 74 mV and starved the tail.
+     - serious
+     - 64 anti-phase balance units on each side cancel the trim array's common charge at mid-code. C_R stays
+       equal to the sensor's rest capacitance. VCM = 0.35 Vdd and the pair's n-well is tied to its source.
+     - The OTA's two headroom lines at ss, -40 C, 1.08 V at both cap corners (design notes); ``settle``
+       and ``cm`` at the crossings, outside CI, are not run yet and are listed as open.
+   * - Typical corner: the G switch's kT/C on a 1 pF C_DS reached the output through (1/beta - 1) = 3.4,
+       for an estimate of 23.6 to 26.3 uG/rtHz against 25.
+     - serious
+     - C_DS = 4 pF per side, beta about 0.27.
+     - ``noise`` bench; its log prints the P1 and P2 parts and beta, and a per-device breakdown is not
+       built yet.
+   * - Slow corner: a unit of 2.78 fF is 22.2 mG, and a truncated mean left up to 1.5 LSB, so the items
+       summed to 41.8 mG.
+     - serious for silicon
+     - The mean is (N1 + N2 + 1) >> 1, which bounds the residue to -0.5 to +1 LSB.
+     - Controller test with an odd sum in both search orders; offset_after_trim row.
+   * - Slow, +100 fF, 40 mV comparator offset: search 1 pins at 0 and the mean reads as converged.
+     - minor
+     - converged is 1 only when both searches finish and neither ends at 0 or 127. Comparator offset
+       3 sigma is budgeted at 15 mV at the output.
+     - trim_converged row; controller test with a pinned search.
+   * - +5 G: the output sign and the quick figure were undefined (a -200 % reading, a division by zero
+       at 0 G).
+     - minor
+     - A polarity table fixes +G, the stator pins, the trim direction, CMP and the search rule. The quick
+       error is the worst point as a percentage of full scale.
+     - function_typical row and the measurement tests, with signals of both signs.
+   * - P2 configuration: holding DC-open nodes through 1 Tohm put the outputs at a rail, since the holds
+       cannot be exact and leakage exceeds what 1 Tohm tolerates.
+     - serious
+     - Bench-only 1 GH inductors close each output to its own G, SUM to VCM, and cmctl to a node that
+       follows the CMFB's DC law. They are noiseless and open above 100 Hz.
+     - ``loop`` and ``noise`` benches, same 10 mV check as above.
+   * - The noise method counted the SUM switch's reset noise, which the double sampling removes, and
+       counted C_DS twice.
+     - minor
+     - The SUM term is dropped; SUM's switch opens no later than G's.
+     - ``noise`` bench, whose P1 term is the noise at G only.
+   * - The trim bench's noise had no place, seed or readout.
+     - minor
+     - Seeded noise, sized from the noise bench, enters on the bench side of a stator pin; offsets are
+       means over 16 cycles.
+     - ``trim`` bench log, which prints the per-cycle readings.
+   * - A configuration of kind analog for the drawn core would hold no locked row if none was written.
+     - minor
+     - Its limits file is locked before the core is drawn.
+     - The drawn core is not built yet; it stands in signoff/pending.
+   * - MIM tolerance of +-10 % moves C_A while the off-chip sensor does not track it, so sensitivity cannot
+       hold +-3 % untrimmed.
+     - serious
+     - A 5-bit gain trim on C_A, set at 27 C and 1.2 V.
+     - sensitivity row through the ``chain`` bench; the trim search is not built yet and is pending.
+
+Second round
+------------
+
+Three more cases were read from the plan and the specification, without simulation. Each was checked against
+the circuit as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The trim bench ends only near codes 28 and 100. A balanced sensor ends at 63/64, where all seven bits
+       change; a bit 6 that is 0.3 LSB heavy makes that step 1.3 LSB, worth 28.9 mG, and with 13 mG of
+       decision noise the offset reaches 41.9 mG. The budget has no step-error term.
+     - serious
+     - Each trim unit is its own capacitor with its own mismatch draw, so a Monte Carlo that visits the
+       carries sees their step errors. The budget needs a step-error term beside quantisation and noise.
+     - Not run yet: the trim bench runs +-100 fF only, and imbalances that end at the 63/64, 31/32 and 95/96
+       carries are listed as open.
+   * - The comparator's own noise is in neither the budget nor the trim bench, and devices are silent in
+       transient, so the Monte Carlo decides without it. 0.4 mV rms at its input would add 6.9 mG a decision.
+     - serious for silicon
+     - The comparator's input noise is estimated from its integration gain: 0.10, 0.14 and 0.19 mV rms at slow,
+       typical and fast. The trim bench adds it in power to the amplifier's 0.32 mV per sample at slow, on the
+       bench side of the SP stator.
+     - ``trim`` bench.
+   * - beta changes with the gain code, since only the units switched to OUT feed back. At slow the trimmed
+       code is near 6 while the benches run at 16, so settle, loop, noise and cm run about 10 % above the
+       product's beta.
+     - minor
+     - The benches must run at the code that the gain-trim search finds for the corner.
+     - Not built yet: the gain-trim search is open, and the benches run at code 16; listed as open.

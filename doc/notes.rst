@@ -1,0 +1,125 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix that is now in the circuit.
+Figures here are from the schematic in ngspice 45, from block benches outside CI unless a CI bench is named.
+
+Amplifier core and bias
+-----------------------
+
+Wide single-finger PMOS
+  The model's threshold rose from 0.44 V to 0.70 V on PMOS fingers of 20 um and wider. Every device now
+  keeps its finger width at 5 um or less and uses ``ng`` for the rest.
+
+DC gain stuck near 53 dB
+  The kit's halo NMOS gives gm/gds of only 30 to 40, even at L = 4 um, so a plain folded cascode missed the
+  60 dB target. Each NMOS cascode gate is now driven by a small PMOS-input booster of about 1 uA, whose
+  n-well sits on vdd for source headroom. The gain is now 68.7 to 72.8 dB over the corners and crossings.
+  Note that vbnc is therefore the fold-node level that the boosters hold (0.11 to 0.16 V), not a gate level.
+
+Output common mode 20 to 26 mV off
+  Channel-length modulation gave 18 % more sink current where the mirrors ran at different drain voltages.
+  The reference and the bias sinks are now wide-swing cascoded, and the error is 2 to 6 mV.
+
+Bias with a zero-current state
+  The cascode bias drew its current from a mirror that itself needed the cascode bias. A plain start mirror
+  off the ibias node now supplies that branch, so the loop has no zero-current state.
+
+vbnc too steep over temperature
+  A long-channel stack alone moved vbnc from 0.12 V to 0.195 V between slow and fast. A 15 kohm rppd in series
+  flattens it to 0.118, 0.139 and 0.158 V at slow, typical and fast.
+
+Loop bench on a floating summing node
+  With the reset switches open, SUM had no DC path, and the operating point silently fell back to a transient
+  one. The loop and noise benches tie SUM to VCM through a bench-only 1 GH inductor, as they do for G and cmctl.
+
+Headroom at ss, -40 C, 1.08 V
+-----------------------------
+
+The OTA's two headroom lines were checked first, at both cap corners, on a block bench of the OTA with its
+P1 and P2 loads. Both hold, so C_A stays at 2.40 pF. Output margins are Vds - Vdsat at an output of
+VCM - 0.165 V = 0.213 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - MIM at wcs
+     - MIM at bcs
+   * - Input: pair Vsg 0.441 V plus tail Vdsat 0.119 V against 0.642 V
+     - 81 mV
+     - 81 mV
+   * - Tail at an input CM of VCM + 60 mV: Vsd 0.201 V against Vdsat 0.119 V
+     - 82 mV
+     - 82 mV
+   * - Output: NMOS sink
+     - 23 mV
+     - 13 mV
+   * - Output: NMOS cascode
+     - 12 mV
+     - 22 mV
+
+The output margins are thin. The boosters' offset (about 3 mV sigma, estimated) moves the fold node one for one.
+At typical and fast the cascode's Vds falls below the model's Vdsat at the negative full-scale peak (0.09 V
+against 0.132 V at ff, 85 C, 1.08 V), yet full scale and half scale agree within 0.014 % in transient.
+
+Benches
+-------
+
+Sensor plates through ddt()
+  The first sensor model drew each plate's current as ``ddt(C(x)*V)``. ngspice starts ddt() from zero charge
+  rather than from the operating point, so a stator biased at VCM took a step of C*V in the first time step
+  and the run stopped with "timestep too small". The plates now take dV/dt from a 1 pF copy of their voltage.
+
+Displacement read off the spring capacitor
+  With the plates reading x straight off the 0.218 F node, runs at +-5 G stalled in the first nanoseconds: the
+  solver's tolerance on that node moved the plates. x now reaches the plates through a 1 ns filter, far above
+  the 2.5 kHz resonance.
+
+DC holds of 1 GH in a transient
+  The loop and noise benches hold the loops at DC with bench-only inductors. At 1 GH and nanosecond steps the
+  matrix became ill-conditioned and the transient stopped at its first clock edge. At 1 kH the typical and slow
+  transients ran, but the fast one stopped at its third clock edge. Each hold is now a switch, open through
+  the transient, in series with its inductor; the transient starts from .ic like the other benches, and the
+  switches close and the inductors go to 1 GH before the static analyses.
+
+Static operating points of the clocked circuit
+  In the static P1 and P2 phases some nodes see only capacitors and open switches, and .op failed. The loop and
+  noise benches set rshunt to 1 Tohm for their static analyses. .noise also needs an input source with an AC
+  value and nothing under a save list; the probe source serves, and the save list is cleared first.
+
+Simulation step
+  A 2 ns step limit took 12 s of CPU per clock cycle. With 20 ns the solver still places points at every edge,
+  VOUT at +5 G moved by 1 uV in 0.317 V and the comparator kick by 1 uV, and a cycle takes a third of the time.
+
+Gear integration in the trim search
+  At the slow corner the trim bench's search stopped with "timestep too small" at the P2 edge of its 26th
+  cycle under gear integration with a 20 ns step limit. Both a 5 ns limit and trapezoidal integration at 20 ns
+  finish the run with the same codes; the trim deck uses the cheaper trapezoidal run. The other benches keep
+  gear. In the first Monte Carlo run, 5 of 16 samples still stopped the same way, each at a P2 edge. The trim
+  bench now reruns such a sample with gear at a 5 ns step, then trapezoidal at 5 ns, and fails only when all
+  three stop.
+
+Held operating point at the slow corner
+  The loop and noise benches compare the DC-held operating point with the settled transient. At the slow
+  corner G's common mode in P2 sits 26 mV below the output's in the transient: C_R is on-chip MIM at its
+  +10 % corner while the sensor is not, so the two charges no longer cancel. The DC hold ties G to OUT and
+  cannot show this, so both benches miss their 10 mV check there. It is open.
+
+Comparator
+----------
+
+Input kick at the decision
+  In the whole circuit at typical, VOUT moved by 1.9 mV (1.5 trim LSB) within 50 ns of the comparator's clock
+  edge at +-5 G, against 0.1 LSB allowed. With the comparator's clock held high the same window moved 6.5 uV,
+  so the kick was the StrongARM input pair's channel charge, drawn from the amplifier outputs when the tail
+  turned on. The comparator now tracks its inputs on 0.39 pF hold capacitors through switches that open when
+  its clock falls, and its strobe is delayed until both switch paths are open, so the kick lands on the hold
+  capacitors (16 uV at typical in the quick bench run before CI).
+
+Hold ended by an internal timer
+  The first track-and-hold version ended the hold 0.4 us after the clock edge with a sharp edge of its own.
+  By then ngspice takes 20 ns steps, and closing the track switches onto hold capacitors 0.25 V apart in one
+  such step stopped the slow-corner run with "timestep too small"; with a 1 ns step it ran. The inputs are now
+  held until the clock rises, the StrongARM resets on the clock as before, and weak devices driven by a slow
+  ramp let the hold nodes drift back to the outputs during P1, which also gives them a DC path for .op.

@@ -1,0 +1,204 @@
+"""Figures of the eisfall-sense benches, computed from the raw values that the decks print."""
+
+import math
+import re
+
+# SENSOR
+PLATE = 2.5e-12     # eps*A in F*um: 2 pF at a 1.25 um gap
+GAP_UM = 1.25
+FAR_UM = 13.5
+UM_PER_G = 0.218 * 18.47e-9 * 9.80665 * 1e6     # spring compliance times m*g, 39.49 nm/G
+FULL_SCALE_G = 5.0
+
+# AMPLIFIER
+CA_NOMINAL = 2.40e-12
+CA_FIXED = 0.86
+CA_ARRAY = 0.28
+GAIN_BITS = 5
+
+
+def plate_caps(accel_g, imbalance=0.0):
+    """C1 and C2 of the sensor at a static acceleration, far-plate parasitics included."""
+    x = UM_PER_G * accel_g
+    c1 = PLATE / (GAP_UM - x) + PLATE / (FAR_UM + x) + imbalance / 2
+    c2 = PLATE / (GAP_UM + x) + PLATE / (FAR_UM - x) - imbalance / 2
+    return c1, c2
+
+
+def feedback_cap(gain_code):
+    if not 0 <= gain_code < 2 ** GAIN_BITS:
+        raise ValueError(f"gain code {gain_code} outside the array")
+    return CA_NOMINAL * (CA_FIXED + CA_ARRAY * gain_code / (2 ** GAIN_BITS - 1))
+
+
+def ideal_vout(accel_g, vdd, gain_code, imbalance=0.0):
+    c1, c2 = plate_caps(accel_g, imbalance)
+    return vdd * (c1 - c2) / feedback_cap(gain_code)
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick from")
+    return max(values, key=abs)
+
+
+def transfer_error_pct(vout_by_g, vdd, gain_code):
+    """Worst error of VOUT against Vdd*(C1-C2)/C_A, as a percentage of full scale."""
+    full_scale = ideal_vout(FULL_SCALE_G, vdd, gain_code)
+    return worst(100 * (v - ideal_vout(g, vdd, gain_code)) / full_scale for g, v in vout_by_g.items())
+
+
+def sensitivity(vout_minus, vout_plus, vdd):
+    """Ratiometric secant sensitivity over -5 to +5 G in mV/V/G."""
+    if vdd <= 0:
+        raise ValueError("supply must be positive")
+    return 1000 * (vout_plus - vout_minus) / (2 * FULL_SCALE_G * vdd)
+
+
+def deviation_pct(value, reference):
+    if reference == 0:
+        raise ValueError("reference is zero")
+    return 100 * (value / reference - 1)
+
+
+def settle_error_pct(pairs):
+    """Worst of (end of P2 - final) / final over (end, final) pairs, in percent."""
+    errors = []
+    for end, final in pairs:
+        if final == 0:
+            raise ValueError("final value is zero")
+        errors.append(100 * (end - final) / abs(final))
+    return worst(errors)
+
+
+def cm_error_mv(levels, target):
+    """Largest distance of the output common mode from its target, in mV."""
+    return 1000 * abs(worst(level - target for level in levels))
+
+
+def startup_cycles(cm_by_cycle, target, tolerance=0.05):
+    """Cycles until the common mode stays within tolerance of the target; the last cycle must be in."""
+    if not cm_by_cycle:
+        raise ValueError("no cycles")
+    if abs(cm_by_cycle[-1] - target) > tolerance:
+        raise ValueError("common mode never settles within the run")
+    cycles = len(cm_by_cycle)
+    while cycles > 0 and abs(cm_by_cycle[cycles - 1] - target) <= tolerance:
+        cycles -= 1
+    return cycles + 1
+
+
+def noise_density_ug(p1_rms_at_g, beta, p2_rms_out, sens_v_per_g, clock_hz):
+    """Input-referred electronic noise in uG/rtHz, all noise folded into 0 to fs/2.
+
+    P1 noise sampled on C_DS reaches the output through (1/beta - 1); P2 output noise adds in power."""
+    if not 0 < beta <= 1:
+        raise ValueError("beta must lie in (0, 1]")
+    total = math.hypot(p1_rms_at_g * (1 / beta - 1), p2_rms_out)
+    return 1e6 * total / abs(sens_v_per_g) / math.sqrt(clock_hz / 2)
+
+
+def offset_mg(vout_mean, sens_v_per_g):
+    return 1000 * vout_mean / sens_v_per_g
+
+
+def converged(codes):
+    """1 when every search finished inside the array, never pinned at 0 or 127."""
+    if not codes:
+        raise ValueError("no search results")
+    return int(all(code is not None and 0 < code < 127 for code in codes))
+
+
+# LOGS
+LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def read_values(text, names):
+    """Values printed as 'name = number'; a missing, contradicting or unparsed value fails."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, raw = match.groups()
+        try:
+            value = float(raw)
+        except ValueError:
+            raise ValueError(f"{name}: unparsed value {raw!r}") from None
+        if math.isnan(value) or math.isinf(value):
+            raise ValueError(f"{name}: not a number")
+        # ngspice prints a measure itself, to more digits than an echo of it
+        if name in found and not math.isclose(found[name], value, rel_tol=1e-5, abs_tol=1e-12):
+            raise ValueError(f"{name}: printed twice with different values")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError("missing in log: " + ", ".join(missing))
+    return found
+
+
+# LOOPS
+def middlebrook(tv, ti):
+    """Loop gain from a series voltage injection's and a shunt current injection's return ratios."""
+    return [(v * i - 1) / (v + i + 2) for v, i in zip(tv, ti)]
+
+
+def phase_margin(freqs, gain):
+    """Phase margin in degrees and unity-gain frequency of a loop gain that is positive real at low frequency."""
+    if len(freqs) != len(gain) or len(freqs) < 2:
+        raise ValueError("frequency and gain lengths differ or are too short")
+    phase = [math.atan2(g.imag, g.real) for g in gain]
+    unwrapped = [phase[0]]
+    for value in phase[1:]:
+        step = value - unwrapped[-1]
+        step -= 2 * math.pi * round(step / (2 * math.pi))
+        unwrapped.append(unwrapped[-1] + step)
+    if abs(unwrapped[0]) > math.pi / 2:
+        raise ValueError("loop gain is not negative feedback at the lowest frequency")
+    magnitude = [abs(g) for g in gain]
+    if magnitude[0] <= 1:
+        raise ValueError("loop gain is below one at the lowest frequency")
+    for k in range(1, len(freqs)):
+        if magnitude[k] <= 1 < magnitude[k - 1]:
+            share = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+            log_f = math.log(freqs[k - 1]) + share * (math.log(freqs[k]) - math.log(freqs[k - 1]))
+            crossing = unwrapped[k - 1] + share * (unwrapped[k] - unwrapped[k - 1])
+            return 180 + math.degrees(crossing), math.exp(log_f)
+    raise ValueError("loop gain never falls to one")
+
+
+def read_wrdata(text, columns):
+    """Rows of ngspice wrdata for complex vectors: frequency, real, imaginary for each vector in turn."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3 * columns:
+            raise ValueError(f"line {number}: {len(fields)} fields, expected {3 * columns}")
+        values = [float(field) for field in fields]
+        rows.append((values[0], [complex(values[3 * k + 1], values[3 * k + 2]) for k in range(columns)]))
+    if len(rows) < 2:
+        raise ValueError("too few rows")
+    return rows
+
+
+# TRIM
+def settled_code(level):
+    """A trim code read from the pins' weighted sum; a level between codes means the pins were moving."""
+    code = round(level)
+    if abs(level - code) > 0.1 or not 0 <= code <= 127:
+        raise ValueError(f"trim pins read {level:.3f}, not a code")
+    return code
+
+
+def mean_offset_mg(vouts, sens_v_per_g):
+    if not vouts:
+        raise ValueError("no readings")
+    return offset_mg(sum(vouts) / len(vouts), sens_v_per_g)
+
+
+def rounded_mean(first, second):
+    return (first + second + 1) >> 1

@@ -1,0 +1,55 @@
+"""Plain ngspice runs for command benches: decks from a bench body, the corner's header and the cells."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+TYPICAL = [
+    (r"(cornerMOS\w+\.lib) mos_[a-z]+", r"\1 mos_tt"),
+    (r"(cornerRES\.lib) res_[a-z]+", r"\1 res_typ"),
+    (r"(cornerCAP\.lib) cap_[a-z]+", r"\1 cap_typ"),
+    (r"(cornerHBT\.lib) hbt_[a-z]+", r"\1 hbt_typ"),
+    (r"(cornerDIO\.lib) dio_[a-z]+", r"\1 dio_tt"),
+    (r"^\.temp .*$", ".temp 27"),
+    (r"^\.param vdd=.*$", ".param vdd=1.2"),
+]
+
+
+def typical_header(header):
+    """The corner's header moved to the typical corner: tt models, 27 C, 1.2 V; mismatch and seed kept."""
+    for pattern, replacement in TYPICAL:
+        header, count = re.subn(pattern, replacement, header, flags=re.M)
+        if count == 0 and not pattern.startswith("(cornerHBT") and not pattern.startswith("(cornerDIO"):
+            raise ValueError(f"header has no line for {pattern}")
+    return header
+
+
+def compose(body, header, netlist):
+    """A deck: the body's title line, then the header and the cells, then the rest of the body."""
+    title, _, rest = body.partition("\n")
+    return f"{title}\n{header.rstrip()}\n.include {netlist}\n{rest}"
+
+
+def spiceinit(directory):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {kit / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{Path.cwd()}' )")
+    (directory / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck_text, directory, name):
+    """Run one deck in its own folder and return its log; a failed run raises."""
+    folder = directory / name
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = folder / "run.sp"
+    deck.write_text(deck_text)
+    log = folder / "run.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.M | re.I):
+        raise RuntimeError(f"{name}: ngspice failed, see {log}")
+    return text

@@ -1,0 +1,95 @@
+"""Command bench: one Monte Carlo sample of the offset trim at 0 G, for a sensor imbalance of each sign.
+
+The sample's sensitivity comes from the quick deck at -5 and +5 G; each imbalance then runs the trim deck, in
+which the controller runs in ngspice. Both decks share the sample's header, so their mismatch draw is the same."""
+
+import os
+import sys
+from pathlib import Path
+
+from sense import measure, runs
+
+IMBALANCES = {"pos": "100f", "neg": "-100f"}
+
+# ngspice stops some Monte Carlo samples with "timestep too small" at a P2 edge; the same sample then runs
+# with another integration method or a shorter step. A sample that fails all three fails the bench.
+NUMERICS = [
+    (".options method=trap reltol=1e-4", "tran 20n 312.5u"),
+    (".options method=gear reltol=1e-4", "tran 5n 312.5u"),
+    (".options method=trap reltol=1e-4", "tran 5n 312.5u"),
+]
+
+
+def run_trim(body, header, netlist, directory, name):
+    """The trim deck under each set of numerics in turn, until one finishes."""
+    if NUMERICS[0][0] not in body or NUMERICS[0][1] not in body:
+        raise ValueError("trim deck lacks the options or tran line that the fallback replaces")
+    failures = []
+    for attempt, (options, tran) in enumerate(NUMERICS, 1):
+        deck = body.replace(NUMERICS[0][0], options).replace(NUMERICS[0][1], tran)
+        try:
+            return runs.run(runs.compose(deck, header, netlist), directory, f"{name}_{attempt}")
+        except RuntimeError as error:
+            failures.append(str(error))
+            print(f"{name}: attempt {attempt} failed, {options.split()[1]} with {tran.split()[1]} steps")
+    raise RuntimeError("; ".join(failures))
+CYCLES = 50
+BEFORE = range(2, 18)       # code 64, before start
+FIRST = 25                  # N1 held, swap low
+SECOND = 33                 # N2 held, swap high
+AFTER = range(34, 50)       # final code
+
+
+def search(values, vdd):
+    codes = {cycle: measure.settled_code(values[f"code_c{cycle}"]) for cycle in (FIRST, SECOND, AFTER[0])}
+    swaps = {cycle: values[f"swap_c{cycle}"] > vdd / 2 for cycle in (FIRST, SECOND, AFTER[0])}
+    if swaps[FIRST] or not swaps[SECOND] or swaps[AFTER[0]]:
+        raise ValueError("swap is not low, high, low at the first hold, second hold and the final code")
+    first, second, final = codes[FIRST], codes[SECOND], codes[AFTER[0]]
+    if final != measure.rounded_mean(first, second):
+        raise ValueError(f"final code {final} is not the rounded mean of {first} and {second}")
+    return first, second, final
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    root = str(Path.cwd())
+
+    quick = runs.run(runs.compose(Path("benches/quick.spice").read_text(), header, netlist), directory, "sensitivity")
+    ends = measure.read_values(quick, ["vout_m5", "vout_p5"])
+    sens = (ends["vout_p5"] - ends["vout_m5"]) / 10
+    print(f"sens_v_per_g = {sens:.6g}")
+
+    template = Path("benches/trim.spice").read_text().replace("$ROOT", root)
+    if ".param accel=0 imbalance=100f gain=16" not in template:
+        raise ValueError("trim deck has no imbalance line to set")
+    before, after, codes = [], [], []
+    names = [f"{kind}_c{cycle}" for kind in ("vout", "code", "swap") for cycle in range(CYCLES)]
+    for label, imbalance in IMBALANCES.items():
+        body = template.replace(".param accel=0 imbalance=100f gain=16", f".param accel=0 imbalance={imbalance} gain=16")
+        values = measure.read_values(run_trim(body, header, netlist, directory, f"trim_{label}"), names)
+        first, second, final = search(values, vdd)
+        offset_before = measure.mean_offset_mg([values[f"vout_c{c}"] for c in BEFORE], sens)
+        offset_after = measure.mean_offset_mg([values[f"vout_c{c}"] for c in AFTER], sens)
+        print(f"first_{label} = {first}")
+        print(f"second_{label} = {second}")
+        print(f"final_{label} = {final}")
+        print(f"offset_before_{label}_mg = {offset_before:.6g}")
+        print(f"offset_after_{label}_mg = {offset_after:.6g}")
+        before.append(offset_before)
+        after.append(offset_after)
+        codes += [first, second]
+
+    print(f"offset_before_mg = {abs(measure.worst(before)):.6g}")
+    print(f"offset_after_mg = {abs(measure.worst(after)):.6g}")
+    print(f"converged = {measure.converged(codes)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        sys.exit(f"trim: {error}")

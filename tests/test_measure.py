@@ -1,0 +1,192 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from sense import measure  # noqa: E402
+
+
+def test_sensor_full_scale_matches_plan():
+    c1, c2 = measure.plate_caps(5)
+    assert c1 - c2 == pytest.approx(0.643e-12, rel=2e-3)
+    c1, c2 = measure.plate_caps(0)
+    assert c1 == pytest.approx(2.185e-12, rel=1e-3) and c1 == c2
+
+
+def test_sensor_sign_and_imbalance():
+    c1, c2 = measure.plate_caps(1)
+    assert c1 > c2
+    c1, c2 = measure.plate_caps(0, imbalance=100e-15)
+    assert c1 - c2 == pytest.approx(100e-15)
+
+
+def test_feedback_cap_code16():
+    assert measure.feedback_cap(16) == pytest.approx(2.4108e-12, rel=1e-4)
+    with pytest.raises(ValueError):
+        measure.feedback_cap(32)
+
+
+def test_ideal_output_sign_and_size():
+    v = measure.ideal_vout(5, 1.2, 16)
+    assert v == pytest.approx(1.2 * 0.6428e-12 / 2.4108e-12, rel=2e-3)
+    assert measure.ideal_vout(-5, 1.2, 16) == pytest.approx(-v, rel=1e-2)
+
+
+def test_transfer_error_known_answer():
+    full = measure.ideal_vout(5, 1.2, 16)
+    points = {g: measure.ideal_vout(g, 1.2, 16) for g in (-5, 0, 5)}
+    assert measure.transfer_error_pct(points, 1.2, 16) == pytest.approx(0, abs=1e-9)
+    points[0] = 0.02 * full
+    assert measure.transfer_error_pct(points, 1.2, 16) == pytest.approx(2.0)
+    # half the output is -50 %, a swapped sign -200 %
+    assert measure.transfer_error_pct({5: full / 2}, 1.2, 16) == pytest.approx(-50)
+    assert measure.transfer_error_pct({5: -full}, 1.2, 16) == pytest.approx(-200)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([1.0, -3.0, 2.0]) == -3.0
+    assert measure.worst([2.0, -3.0, 1.0]) == -3.0
+    assert measure.worst([-1.0, 3.0]) == 3.0
+    with pytest.raises(ValueError):
+        measure.worst([])
+
+
+def test_sensitivity_and_deviation():
+    assert measure.sensitivity(-0.32, 0.32, 1.2) == pytest.approx(53.333, rel=1e-4)
+    # swapped ends give the opposite sign
+    assert measure.sensitivity(0.32, -0.32, 1.2) < 0
+    assert measure.deviation_pct(103, 100) == pytest.approx(3)
+    assert measure.deviation_pct(50, 100) == pytest.approx(-50)
+    with pytest.raises(ValueError):
+        measure.deviation_pct(1, 0)
+
+
+def test_settle_error_worst_of_both_ends():
+    assert measure.settle_error_pct([(0.999, 1.0), (-0.9995, -1.0)]) == pytest.approx(-0.1)
+    assert measure.settle_error_pct([(-0.9995, -1.0), (0.999, 1.0)]) == pytest.approx(-0.1)
+    assert measure.settle_error_pct([(0.5, 1.0)]) == pytest.approx(-50)
+
+
+def test_cm_error_is_largest_distance():
+    assert measure.cm_error_mv([0.42, 0.39, 0.36], 0.40) == pytest.approx(40)
+    assert measure.cm_error_mv([0.36, 0.39, 0.42], 0.40) == pytest.approx(40)
+    assert measure.cm_error_mv([0.41], 0.40) == pytest.approx(10)
+
+
+def test_startup_cycles():
+    target = 0.42
+    assert measure.startup_cycles([0.0, 0.2, 0.39, 0.41, 0.42], target) == 3
+    # a cycle that strays out again counts
+    assert measure.startup_cycles([0.0, 0.40, 0.30, 0.41, 0.42], target) == 4
+    assert measure.startup_cycles([0.42, 0.42], target) == 1
+    with pytest.raises(ValueError):
+        measure.startup_cycles([0.42, 0.0], target)
+
+
+def test_noise_density_known_answer():
+    # 7.07 mG rms over 80 kHz is 25 uG/rtHz
+    sens = 0.0642
+    rms = 7.071e-3 * sens
+    assert measure.noise_density_ug(0, 0.5, rms, sens, 160e3) == pytest.approx(25, rel=1e-3)
+    # P1 noise at G is amplified by 1/beta - 1 = 3
+    assert measure.noise_density_ug(rms / 3, 0.25, 0, sens, 160e3) == pytest.approx(25, rel=1e-3)
+    with pytest.raises(ValueError):
+        measure.noise_density_ug(rms, 0, 0, sens, 160e3)
+
+
+def test_offset_and_convergence():
+    assert measure.offset_mg(0.00642, 0.0642) == pytest.approx(100)
+    assert measure.offset_mg(-0.00642, 0.0642) == pytest.approx(-100)
+    assert measure.converged([27, 100]) == 1
+    assert measure.converged([0, 64]) == 0
+    assert measure.converged([64, 127]) == 0
+    assert measure.converged([64, None]) == 0
+    with pytest.raises(ValueError):
+        measure.converged([])
+
+
+def test_read_values():
+    text = "junk\nvout_p5 = 0.321\nvout_m5 = -3.2e-01\n"
+    values = measure.read_values(text, ["vout_p5", "vout_m5"])
+    assert values == {"vout_p5": 0.321, "vout_m5": -0.32}
+
+
+@pytest.mark.parametrize("text", [
+    "vout_p5 = 0.3\n",                         # missing
+    "vout_p5 = 0.3\nvout_m5 = abc\n",          # garbled
+    "vout_p5 = 0.3\nvout_m5 = nan\n",          # not a number
+    "vout_p5 = 0.3\nvout_p5 = 0.4\nvout_m5 = 1\n",   # contradicts itself
+])
+def test_read_values_fails_on_bad_input(text):
+    with pytest.raises(ValueError):
+        measure.read_values(text, ["vout_p5", "vout_m5"])
+
+
+def two_pole_loop(dc_gain, pole1, pole2, freqs):
+    return [dc_gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2)) for f in freqs]
+
+
+FREQS = [10 ** (2 + k / 40) for k in range(7 * 40 + 1)]
+
+
+def test_phase_margin_known_answer():
+    # A0 = 1000, poles at 1 kHz and 1 MHz: unity gain near 786 kHz, margin about 51.8 degrees
+    gain = two_pole_loop(1000, 1e3, 1e6, FREQS)
+    pm, ugf = measure.phase_margin(FREQS, gain)
+    w = ugf
+    exact = 180 - math.degrees(math.atan(w / 1e3) + math.atan(w / 1e6))
+    assert abs(1000 / abs((1 + 1j * w / 1e3) * (1 + 1j * w / 1e6))) == pytest.approx(1, rel=0.01)
+    assert pm == pytest.approx(exact, abs=0.2)
+    assert 50 < pm < 54
+
+
+def test_phase_margin_rejects_positive_feedback_and_no_crossing():
+    with pytest.raises(ValueError):
+        measure.phase_margin(FREQS, [-g for g in two_pole_loop(1000, 1e3, 1e6, FREQS)])
+    with pytest.raises(ValueError):
+        measure.phase_margin(FREQS, [10 + 0j for _ in FREQS])
+    with pytest.raises(ValueError):
+        measure.phase_margin(FREQS[:3], [1, 2])
+
+
+def test_middlebrook_recovers_loop_gain():
+    # ideal voltage injection sees T itself when the current return is infinite
+    loop = two_pole_loop(500, 1e3, 1e6, FREQS)
+    tv = loop
+    ti = [1e12 for _ in loop]
+    assert measure.middlebrook(tv, ti)[0] == pytest.approx(loop[0], rel=1e-6)
+    # combining finite returns: 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
+    t = measure.middlebrook([300], [1000])[0]
+    assert 1 / (1 + t) == pytest.approx(1 / 301 + 1 / 1001)
+
+
+def test_read_wrdata():
+    text = " 1e2 1 0 1e2 0 1\n 1e3 0.5 -0.5 1e3 0 0.25\n"
+    rows = measure.read_wrdata(text, 2)
+    assert rows[1] == (1e3, [complex(0.5, -0.5), complex(0, 0.25)])
+    with pytest.raises(ValueError):
+        measure.read_wrdata(" 1e2 1 0\n 1e3 1 0\n", 2)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(" 1e2 1 0 1e2 0 x\n 1e3 1 0 1e3 1 0\n", 2)
+
+
+def test_settled_code():
+    assert measure.settled_code(63.97) == 64
+    assert measure.settled_code(0.02) == 0
+    for level in (63.5, 128.0, -1.0):
+        with pytest.raises(ValueError):
+            measure.settled_code(level)
+
+
+def test_trim_offsets_and_mean():
+    assert measure.mean_offset_mg([0.001, 0.003], 0.064) == pytest.approx(31.25)
+    assert measure.mean_offset_mg([-0.001, -0.003], 0.064) == pytest.approx(-31.25)
+    with pytest.raises(ValueError):
+        measure.mean_offset_mg([], 0.064)
+    # round half up, in both orders
+    assert measure.rounded_mean(40, 39) == 40
+    assert measure.rounded_mean(39, 40) == 40
+    assert measure.rounded_mean(69, 70) == 70
+    assert measure.rounded_mean(127, 127) == 127
