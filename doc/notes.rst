@@ -96,9 +96,10 @@ Gear integration in the trim search
   At the slow corner the trim bench's search stopped with "timestep too small" at the P2 edge of its 26th
   cycle under gear integration with a 20 ns step limit. Both a 5 ns limit and trapezoidal integration at 20 ns
   finish the run with the same codes; the trim deck uses the cheaper trapezoidal run. The other benches keep
-  gear. In the first Monte Carlo run, 5 of 16 samples still stopped the same way, each at a P2 edge. The trim
-  bench now reruns such a sample with gear at a 5 ns step, then trapezoidal at 5 ns, and fails only when all
-  three stop.
+  gear. In the first Monte Carlo run, 5 of 16 samples still stopped the same way, each at a P2 edge, and with
+  the track-and-hold comparator more did. Where a run stops is chaotic: sample 7, which stopped at 46.9 us,
+  ran through when only its stop time was changed. The trim bench reruns a stopped sample with a 17 ns step
+  limit, then gear at 20 ns and 5 ns, then trapezoidal at 5 ns, and fails only when all five stop.
 
 Held operating point at the slow corner
   The loop and noise benches compare the DC-held operating point with the settled transient. At the slow

@@ -11,10 +11,13 @@ from sense import measure, runs
 
 IMBALANCES = {"pos": "100f", "neg": "-100f"}
 
-# ngspice stops some Monte Carlo samples with "timestep too small" at a P2 edge; the same sample then runs
-# with another integration method or a shorter step. A sample that fails all three fails the bench.
+# ngspice stops some Monte Carlo samples with "timestep too small" at a P2 edge. Where it does is chaotic:
+# the same sample with another step limit or integration method runs through. A sample is rerun with each
+# set of numerics in turn, cheapest first, and fails the bench only when all of them stop.
 NUMERICS = [
     (".options method=trap reltol=1e-4", "tran 20n 312.5u"),
+    (".options method=trap reltol=1e-4", "tran 17n 312.5u"),
+    (".options method=gear reltol=1e-4", "tran 20n 312.5u"),
     (".options method=gear reltol=1e-4", "tran 5n 312.5u"),
     (".options method=trap reltol=1e-4", "tran 5n 312.5u"),
 ]
