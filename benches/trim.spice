@@ -6,8 +6,7 @@ eisfall-sense trim: the controller's two searches at 0 G with an imbalanced sens
 .include benches/clocks.spice
 .include benches/start.spice
 .param accel=0 imbalance=100f gain=16
-* Gear integration stopped with "timestep too small" at a P2 edge in the slow corner's search. The trim bench
-* runs this deck with trapezoidal integration first, and with other numerics where a sample still stops.
+* The trim bench sets the integration method and step, and repeats a run that stops with other numerics.
 .options method=trap reltol=1e-4
 
 * SENSOR WITH NOISE

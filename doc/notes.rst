@@ -124,3 +124,14 @@ Hold ended by an internal timer
   such step stopped the slow-corner run with "timestep too small"; with a 1 ns step it ran. The inputs are now
   held until the clock rises, the StrongARM resets on the clock as before, and weak devices driven by a slow
   ramp let the hold nodes drift back to the outputs during P1, which also gives them a DC path for .op.
+
+Noise
+-----
+
+Noise at the fast corner
+  The noise estimate is 23.3 uG/rtHz at typical and 20.7 at slow, but 26.9 at fast against 25. At 85 C with
+  the MIM at bcs, beta falls to 0.225, the P1 noise sampled at G (103 uV) reaches the output 3.4 times over,
+  and the P2 output noise rises to 383 uV. The bench refers the output noise with the nominal C_A; referred to
+  the fast corner's own gain, 6.9 % higher, the figure is 25.2, still over. The row is open. The P2 output
+  noise of the folded cascode's NMOS sinks is the first place to look, since their gm is about 2.5 times the
+  input pair's.

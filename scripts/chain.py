@@ -22,8 +22,10 @@ def main():
     body = Path("benches/quick.spice").read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    corner = sensitivity(runs.run(runs.compose(body, header, netlist), directory, "corner"), vdd)
-    typical = sensitivity(runs.run(runs.compose(body, runs.typical_header(header), netlist), directory, "typical"), 1.2)
+    corner_deck = runs.compose(body, header, netlist)
+    typical_deck = runs.compose(body, runs.typical_header(header), netlist)
+    corner = sensitivity(runs.run_with_fallback(corner_deck, directory, "corner"), vdd)
+    typical = sensitivity(runs.run_with_fallback(typical_deck, directory, "typical"), 1.2)
     print(f"sens_mv_v_g = {corner:.6g}")
     print(f"sens_typ_mv_v_g = {typical:.6g}")
     print(f"sens_dev_pct = {measure.deviation_pct(corner, typical):.6g}")

@@ -10,32 +10,6 @@ from pathlib import Path
 from sense import measure, runs
 
 IMBALANCES = {"pos": "100f", "neg": "-100f"}
-
-# ngspice stops some Monte Carlo samples with "timestep too small" at a P2 edge. Where it does is chaotic:
-# the same sample with another step limit or integration method runs through. A sample is rerun with each
-# set of numerics in turn, cheapest first, and fails the bench only when all of them stop.
-NUMERICS = [
-    (".options method=trap reltol=1e-4", "tran 20n 312.5u"),
-    (".options method=trap reltol=1e-4", "tran 17n 312.5u"),
-    (".options method=gear reltol=1e-4", "tran 20n 312.5u"),
-    (".options method=gear reltol=1e-4", "tran 5n 312.5u"),
-    (".options method=trap reltol=1e-4", "tran 5n 312.5u"),
-]
-
-
-def run_trim(body, header, netlist, directory, name):
-    """The trim deck under each set of numerics in turn, until one finishes."""
-    if NUMERICS[0][0] not in body or NUMERICS[0][1] not in body:
-        raise ValueError("trim deck lacks the options or tran line that the fallback replaces")
-    failures = []
-    for attempt, (options, tran) in enumerate(NUMERICS, 1):
-        deck = body.replace(NUMERICS[0][0], options).replace(NUMERICS[0][1], tran)
-        try:
-            return runs.run(runs.compose(deck, header, netlist), directory, f"{name}_{attempt}")
-        except RuntimeError as error:
-            failures.append(str(error))
-            print(f"{name}: attempt {attempt} failed, {options.split()[1]} with {tran.split()[1]} steps")
-    raise RuntimeError("; ".join(failures))
 CYCLES = 50
 BEFORE = range(2, 18)       # code 64, before start
 FIRST = 25                  # N1 held, swap low
@@ -61,7 +35,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     root = str(Path.cwd())
 
-    quick = runs.run(runs.compose(Path("benches/quick.spice").read_text(), header, netlist), directory, "sensitivity")
+    quick_deck = runs.compose(Path("benches/quick.spice").read_text(), header, netlist)
+    quick = runs.run_with_fallback(quick_deck, directory, "sensitivity")
     ends = measure.read_values(quick, ["vout_m5", "vout_p5"])
     sens = (ends["vout_p5"] - ends["vout_m5"]) / 10
     print(f"sens_v_per_g = {sens:.6g}")
@@ -73,7 +48,8 @@ def main():
     names = [f"{kind}_c{cycle}" for kind in ("vout", "code", "swap") for cycle in range(CYCLES)]
     for label, imbalance in IMBALANCES.items():
         body = template.replace(".param accel=0 imbalance=100f gain=16", f".param accel=0 imbalance={imbalance} gain=16")
-        values = measure.read_values(run_trim(body, header, netlist, directory, f"trim_{label}"), names)
+        trim_deck = runs.compose(body, header, netlist)
+        values = measure.read_values(runs.run_with_fallback(trim_deck, directory, f"trim_{label}"), names)
         first, second, final = search(values, vdd)
         offset_before = measure.mean_offset_mg([values[f"vout_c{c}"] for c in BEFORE], sens)
         offset_after = measure.mean_offset_mg([values[f"vout_c{c}"] for c in AFTER], sens)

@@ -144,3 +144,10 @@ def test_trim_search_rejects_a_wrong_sequence():
     values[f"code_c{trim.SECOND}"] = 38.5
     with pytest.raises(ValueError):
         trim.search(values, 1.2)
+
+
+def test_fallback_sets_numerics_and_needs_its_lines():
+    deck = "t\n.options method=gear reltol=1e-4\n.control\n  tran 20n 18.75u\n.endc\n"
+    assert runs.OPTIONS.search(deck) and runs.TRAN.search(deck)
+    with pytest.raises(ValueError):
+        runs.run_with_fallback("t\n.control\ntran 20n 1u\n.endc\n", Path("/nonexistent"), "x")

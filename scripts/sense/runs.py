@@ -53,3 +53,27 @@ def run(deck_text, directory, name):
     if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.M | re.I):
         raise RuntimeError(f"{name}: ngspice failed, see {log}")
     return text
+
+
+# ngspice stops some runs with "timestep too small" at a clock edge. Where it does is chaotic: the same run with
+# another step limit or integration method runs through. A run is repeated with each set of numerics in turn,
+# cheapest first, and fails only when all of them stop.
+NUMERICS = [("trap", "20n"), ("trap", "17n"), ("gear", "20n"), ("gear", "5n"), ("trap", "5n")]
+OPTIONS = re.compile(r"^\.options method=\w+ reltol=1e-4$", re.M)
+TRAN = re.compile(r"^(\s*tran) 20n ", re.M)
+
+
+def run_with_fallback(deck_text, directory, name):
+    """run() under each set of numerics in turn until one finishes; the log of the first that does."""
+    if not OPTIONS.search(deck_text) or not TRAN.search(deck_text):
+        raise ValueError(f"{name}: deck lacks the options or tran line that the fallback sets")
+    failures = []
+    for attempt, (method, step) in enumerate(NUMERICS, 1):
+        deck = OPTIONS.sub(f".options method={method} reltol=1e-4", deck_text)
+        deck = TRAN.sub(lambda match: f"{match.group(1)} {step} ", deck)
+        try:
+            return run(deck, directory, f"{name}_{attempt}")
+        except RuntimeError as error:
+            failures.append(str(error))
+            print(f"{name}: attempt {attempt} stopped, {method} integration with {step} steps")
+    raise RuntimeError("; ".join(failures))
