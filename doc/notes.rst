@@ -98,8 +98,10 @@ Gear integration in the trim search
   finish the run with the same codes; the trim deck uses the cheaper trapezoidal run. The other benches keep
   gear. In the first Monte Carlo run, 5 of 16 samples still stopped the same way, each at a P2 edge, and with
   the track-and-hold comparator more did. Where a run stops is chaotic: sample 7, which stopped at 46.9 us,
-  ran through when only its stop time was changed. The trim bench reruns a stopped sample with a 17 ns step
-  limit, then gear at 20 ns and 5 ns, then trapezoidal at 5 ns, and fails only when all five stop.
+  ran through when only its stop time was changed, and three samples of the next run stopped in their
+  sensitivity run, the quick deck. The command benches (trim and chain) now repeat a stopped run with a
+  17 ns step limit, then gear at 20 ns and 5 ns, then trapezoidal at 5 ns, and fail only when all of them
+  stop. The plain decks, which signoff runs itself, keep gear at 20 ns.
 
 Held operating point at the slow corner
   The loop and noise benches compare the DC-held operating point with the settled transient. At the slow

@@ -30,12 +30,12 @@ second, so that the comparator's own offset drops out of the mean code.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45. Unless marked,
-it comes from the last whole run of `.ci/run` in a fresh clone before this table was written. That run
-ended SIGNOFF FAIL: the loop and noise benches stopped at typical, three of the sixteen trim samples
-stopped in their sensitivity run, and the noise row at fast was not yet on the open list. The benches were
-mended after it (see the design notes); figures marked (a) are from `signoff sim` runs of the loop and noise
-benches at typical just before that last change to their DC holds, and the trim figures are over the
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45. Unless marked, it
+comes from the last whole run of `.ci/run` in a fresh clone before this table was written. That run ended
+SIGNOFF FAIL: the loop and noise benches stopped at typical, three of the sixteen trim samples stopped in
+their sensitivity run, and the noise row at fast was not yet on the open list. The benches were mended after
+it (see the design notes); figures marked (a) are from `signoff sim` runs of the loop and noise benches at
+typical before switches and capacitors were added to their DC holds, and the trim figures are over the
 thirteen samples that finished. Open rows are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Status |
