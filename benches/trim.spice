@@ -14,8 +14,9 @@ eisfall-sense trim: the controller's two searches at 0 G with an imbalanced sens
 * half cycle, changing inside the non-overlap gaps, gives each P2 an independent sample. trrandom draws from
 * the run's seed, so each Monte Carlo sample has its own sequence.
 * noise_out is the rms of one output sample: 0.32 mV from the noise bench at the slow corner (21.2 uG/rtHz)
-* and the comparator's estimated 0.10 mV, added in power. A step v on the stator moves the output by v*C1/C_A.
-.param noise_out=0.34m
+* and the comparator's estimated 0.17 mV (hold capacitors' kT/C and the StrongARM), added in power. A step v
+* on the stator moves the output by v*C1/C_A.
+.param noise_out=0.36m
 xsensor rdrv sp_sensor sn vss sensor accel={accel} imbalance={imbalance}
 vnoise sp_sensor sp trrandom(2 {period/2} 3.1u {noise_out*2.41/(sqrt(2)*2.185)} 0)
 xdut vdd vss ibias p1 p2 rdrv sp sn outp outn cmp swap

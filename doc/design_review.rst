@@ -111,9 +111,9 @@ the circuit as it now stands.
    * - The comparator's own noise is in neither the budget nor the trim bench, and devices are silent in
        transient, so the Monte Carlo decides without it. 0.4 mV rms at its input would add 6.9 mG a decision.
      - serious for silicon
-     - The comparator's input noise is estimated from its integration gain: 0.10, 0.14 and 0.19 mV rms at slow,
-       typical and fast. The trim bench adds it in power to the amplifier's 0.32 mV per sample at slow, on the
-       bench side of the SP stator.
+     - The comparator's input noise is estimated from its hold capacitors' kT/C and the StrongARM's
+       integration gain: 0.17, 0.20 and 0.24 mV rms at slow, typical and fast. The trim bench adds it in power
+       to the amplifier's 0.32 mV per sample at slow, on the bench side of the SP stator.
      - ``trim`` bench.
    * - beta changes with the gain code, since only the units switched to OUT feed back. At slow the trimmed
        code is near 6 while the benches run at 16, so settle, loop, noise and cm run about 10 % above the
