@@ -103,6 +103,17 @@ Gear integration in the trim search
   17 ns step limit, then gear at 20 ns and 5 ns, then trapezoidal at 5 ns, and fail only when all of them
   stop. The plain decks, which signoff runs itself, keep gear at 20 ns.
 
+Trapezoidal runs that crawl
+  In the next whole CI run the sensitivity run of trim sample 16 (the quick deck at the slow corner under
+  trapezoidal integration) was still at 12.4 us of its 18.75 us after 26 minutes, and signoff stopped the
+  sample at its 30-minute limit. The same deck under gear finished in 57 s, and under trapezoidal with a
+  1 Tohm shunt from every node (rshunt) in 70 s; its copy without the shunt was still at 3.1 us after
+  2.5 minutes. The cause is the nodes that only capacitors and off switches touch, such as the bit drivers'
+  stack nodes (one sat at 1.27 V with a 1.08 V supply) and the comparator's hold plates. Every set of
+  numerics in the command benches now carries the shunt, and gear at 20 ns is the second set. With it, the
+  trim deck of sample 1 that had stopped at 121.9 us ran through in 314 s and agreed within 1 uV per cycle
+  with a gear run at 10 ns; the quick deck agreed within 5 uV of 0.26 V.
+
 Held operating point at the slow corner
   The loop and noise benches compare the DC-held operating point with the settled transient. At the slow
   corner G's common mode in P2 sits 26 mV below the output's in the transient: C_R is on-chip MIM at its

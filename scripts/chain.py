@@ -1,6 +1,5 @@
 """Command bench: sensitivity at the corner against the typical corner, both at gain code 16."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -16,11 +15,8 @@ def sensitivity(log, vdd):
 
 
 def main():
-    directory = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    directory, header, netlist, vdd = runs.command_settings()
     body = Path("benches/quick.spice").read_text()
-    vdd = float(os.environ["SIGNOFF_VDD"])
 
     corner_deck = runs.compose(body, header, netlist)
     typical_deck = runs.compose(body, runs.typical_header(header), netlist)

@@ -3,7 +3,6 @@
 The sample's sensitivity comes from the quick deck at -5 and +5 G; each imbalance then runs the trim deck, in
 which the controller runs in ngspice. Both decks share the sample's header, so their mismatch draw is the same."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -29,10 +28,7 @@ def search(values, vdd):
 
 
 def main():
-    directory = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    directory, header, netlist, vdd = runs.command_settings()
     root = str(Path.cwd())
 
     quick_deck = runs.compose(Path("benches/quick.spice").read_text(), header, netlist)

@@ -16,6 +16,12 @@ TYPICAL = [
 ]
 
 
+def command_settings():
+    """What signoff hands a command bench: its run folder, the corner's header, the cells' netlist and the supply."""
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+
+
 def typical_header(header):
     """The corner's header moved to the typical corner: tt models, 27 C, 1.2 V; mismatch and seed kept."""
     for pattern, replacement in TYPICAL:
@@ -55,10 +61,16 @@ def run(deck_text, directory, name):
     return text
 
 
-# ngspice stops some runs with "timestep too small" at a clock edge. Where it does is chaotic: the same run with
-# another step limit or integration method runs through. A run is repeated with each set of numerics in turn,
-# cheapest first, and fails only when all of them stop.
-NUMERICS = [("trap", "20n"), ("trap", "17n"), ("gear", "20n"), ("gear", "5n"), ("trap", "5n")]
+# Two numeric traps at the clock edges, both chaotic: the same deck under other numerics runs through.
+# - With trap integration and no shunt path, a run crawls for tens of minutes at nodes that only capacitors
+#   and off switches touch (the drivers' stack nodes, the comparator's hold plates). A 1 Tohm shunt from
+#   every node (rshunt, 1 pA at the supply) ends the crawl. At the slow corner, runs with it agree with gear
+#   runs without it within 5 uV of 0.26 V in the sensitivity deck and 1 uV at zero G in the trim deck.
+#   Every set below carries it.
+# - ngspice sometimes stops with "timestep too small". The run is repeated with each set of numerics in
+#   turn, cheapest first, and fails only when all of them stop.
+NUMERICS = [("trap", "20n"), ("gear", "20n"), ("trap", "17n"), ("gear", "10n"), ("gear", "5n")]
+SHUNT = "rshunt=1e12"
 OPTIONS = re.compile(r"^\.options method=\w+ reltol=1e-4$", re.M)
 TRAN = re.compile(r"^(\s*tran) 20n ", re.M)
 
@@ -69,7 +81,7 @@ def run_with_fallback(deck_text, directory, name):
         raise ValueError(f"{name}: deck lacks the options or tran line that the fallback sets")
     failures = []
     for attempt, (method, step) in enumerate(NUMERICS, 1):
-        deck = OPTIONS.sub(f".options method={method} reltol=1e-4", deck_text)
+        deck = OPTIONS.sub(f".options method={method} reltol=1e-4 {SHUNT}", deck_text)
         deck = TRAN.sub(lambda match: f"{match.group(1)} {step} ", deck)
         try:
             return run(deck, directory, f"{name}_{attempt}")
