@@ -95,8 +95,8 @@ Simulation step
 Gear integration in the trim search
   At the slow corner the trim bench's search stopped with "timestep too small" at the P2 edge of its 26th
   cycle under gear integration with a 20 ns step limit. Both a 5 ns limit and trapezoidal integration at 20 ns
-  finish the run with the same codes; the trim deck uses the cheaper trapezoidal run. The other benches keep
-  gear. In the first Monte Carlo run, 5 of 16 samples still stopped the same way, each at a P2 edge, and with
+  finish the run with the same codes; the trim deck then used the cheaper trapezoidal run. The other benches
+  kept gear. In the first Monte Carlo run, 5 of 16 samples still stopped the same way, each at a P2 edge, and with
   the track-and-hold comparator more did. Where a run stops is chaotic: sample 7, which stopped at 46.9 us,
   ran through when only its stop time was changed, and three samples of the next run stopped in their
   sensitivity run, the quick deck. The command benches (trim and chain) now repeat a stopped run with a
@@ -105,14 +105,21 @@ Gear integration in the trim search
 
 Trapezoidal runs that crawl
   In the next whole CI run the sensitivity run of trim sample 16 (the quick deck at the slow corner under
-  trapezoidal integration) was still at 12.4 us of its 18.75 us after 26 minutes, and signoff stopped the
-  sample at its 30-minute limit. The same deck under gear finished in 57 s, and under trapezoidal with a
-  1 Tohm shunt from every node (rshunt) in 70 s; its copy without the shunt was still at 3.1 us after
-  2.5 minutes. The cause is the nodes that only capacitors and off switches touch, such as the bit drivers'
-  stack nodes (one sat at 1.27 V with a 1.08 V supply) and the comparator's hold plates. Every set of
-  numerics in the command benches now carries the shunt, and gear at 20 ns is the second set. With it, the
-  trim deck of sample 1 that had stopped at 121.9 us ran through in 314 s and agreed within 1 uV per cycle
-  with a gear run at 10 ns; the quick deck agreed within 5 uV of 0.26 V.
+  trapezoidal integration) was still at 12.4 us of its 18.75 us after 26 minutes, and signoff stopped the sample
+  at its 30-minute limit. The same deck under gear finished in 57 s, and under trapezoidal with a 1 Tohm shunt
+  from every node (rshunt) in 70 s; its copy without the shunt was still at 3.1 us after 2.5 minutes. Nodes that
+  only capacitors and off switches touch are the suspects: a bit driver's stack node sat at 1.27 V with a 1.08 V
+  supply, and the comparator's SR-latch stack node at -0.23 V. With the shunt, the trim deck of sample 1 that
+  had stopped at 121.9 us ran through in 314 s and agreed within 1 uV per cycle with a gear run at 10 ns; the
+  quick deck agreed within 5 uV of 0.26 V.
+  The shunt does not end every crawl. In the CI run that followed, trapezoidal runs with it still stopped
+  ("timestep too small") in 8 of the 21 decks whose first attempt had ended, and a trial copy of one quick deck,
+  with the sensor's static plate capacitance drawn out as a plain capacitor, crawled at 3.06 us: the steps there
+  cycled between 2 and 9 ps while the ground current alternated by 84 uA from point to point, which looks like the trapezoidal
+  ringing that gear damps. The command benches now run gear first, at 20, 10 and 5 ns, and trapezoidal last,
+  every set with the shunt; gear at 20 ns took 444 s on a trim deck where trapezoidal took 314 s and gear at 10
+  ns 429 s. The trim bench's samples may take 90 minutes, since one that repeats a deck twice passes signoff's
+  default 30.
 
 Held operating point at the slow corner
   The loop and noise benches compare the DC-held operating point with the settled transient. At the slow

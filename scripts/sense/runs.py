@@ -64,12 +64,13 @@ def run(deck_text, directory, name):
 # Two numeric traps at the clock edges, both chaotic: the same deck under other numerics runs through.
 # - With trap integration and no shunt path, a run crawls for tens of minutes at nodes that only capacitors
 #   and off switches touch (the drivers' stack nodes, the comparator's hold plates). A 1 Tohm shunt from
-#   every node (rshunt, 1 pA at the supply) ends the crawl. At the slow corner, runs with it agree with gear
-#   runs without it within 5 uV of 0.26 V in the sensitivity deck and 1 uV at zero G in the trim deck.
-#   Every set below carries it.
-# - ngspice sometimes stops with "timestep too small". The run is repeated with each set of numerics in
-#   turn, cheapest first, and fails only when all of them stop.
-NUMERICS = [("trap", "20n"), ("gear", "20n"), ("trap", "17n"), ("gear", "10n"), ("gear", "5n")]
+#   every node (rshunt, 1 pA at the supply) ends most of the crawls, yet one came back at another edge.
+#   At the slow corner, runs with it agree with gear runs without it within 5 uV of 0.26 V in the
+#   sensitivity deck and 1 uV at zero G in the trim deck. Every set below carries it, and gear comes first.
+# - ngspice sometimes stops with "timestep too small", under either method. The run is repeated with each
+#   set of numerics in turn and fails only when all of them stop. Gear at 10 ns costs about what it costs
+#   at 20 ns; trapezoidal, the cheapest when it runs, comes last since a crawl ends only at the time-out.
+NUMERICS = [("gear", "20n"), ("gear", "10n"), ("gear", "5n"), ("trap", "20n")]
 SHUNT = "rshunt=1e12"
 OPTIONS = re.compile(r"^\.options method=\w+ reltol=1e-4$", re.M)
 TRAN = re.compile(r"^(\s*tran) 20n ", re.M)
