@@ -7,7 +7,7 @@ eisfall-sense trim: the controller's two searches at 0 G with an imbalanced sens
 .include benches/start.spice
 .param accel=0 imbalance=100f gain=16
 * The trim bench sets the integration method and step, and repeats a run that stops with other numerics.
-.options method=trap reltol=1e-4
+.options method=gear reltol=1e-4
 
 * SENSOR WITH NOISE
 * The circuit's own noise, sized from the noise bench, enters in series with the SP stator. A new level every

@@ -99,7 +99,7 @@ Gear integration in the trim search
   kept gear. In the first Monte Carlo run, 5 of 16 samples still stopped the same way, each at a P2 edge, and with
   the track-and-hold comparator more did. Where a run stops is chaotic: sample 7, which stopped at 46.9 us,
   ran through when only its stop time was changed, and three samples of the next run stopped in their
-  sensitivity run, the quick deck. The command benches (trim and chain) now repeat a stopped run with a
+  sensitivity run, the quick deck. The command benches (trim and chain) were made to repeat a stopped run with a
   17 ns step limit, then gear at 20 ns and 5 ns, then trapezoidal at 5 ns, and fail only when all of them
   stop. The plain decks, which signoff runs itself, keep gear at 20 ns.
 
@@ -112,14 +112,18 @@ Trapezoidal runs that crawl
   supply, and the comparator's SR-latch stack node at -0.23 V. With the shunt, the trim deck of sample 1 that
   had stopped at 121.9 us ran through in 314 s and agreed within 1 uV per cycle with a gear run at 10 ns; the
   quick deck agreed within 5 uV of 0.26 V.
-  The shunt does not end every crawl. In the CI run that followed, trapezoidal runs with it still stopped
-  ("timestep too small") in 8 of the 21 decks whose first attempt had ended, and a trial copy of one quick deck,
-  with the sensor's static plate capacitance drawn out as a plain capacitor, crawled at 3.06 us: the steps there
-  cycled between 2 and 9 ps while the ground current alternated by 84 uA from point to point, which looks like the trapezoidal
-  ringing that gear damps. The command benches now run gear first, at 20, 10 and 5 ns, and trapezoidal last,
-  every set with the shunt; gear at 20 ns took 444 s on a trim deck where trapezoidal took 314 s and gear at 10
-  ns 429 s. The trim bench's samples may take 90 minutes, since one that repeats a deck twice passes signoff's
-  default 30.
+  The shunt does not end every crawl, and it makes gear stop more often. In the CI run that followed,
+  trapezoidal runs with it still stopped ("timestep too small") in 8 of the 21 decks whose first attempt had
+  ended, and a trial copy of one quick deck, with the sensor's static plate capacitance drawn out as a plain
+  capacitor, crawled at 3.06 us: the steps there cycled between 2 and 9 ps while the ground current alternated
+  by 84 uA from point to point, which looks like the trapezoidal ringing that gear damps. In the run after that,
+  with gear first and the shunt in every set, one sample's quick deck stopped under all four sets, and the quick
+  deck at typical stopped at 18.65 us with node vdd under gear at 20 ns. Two quick decks that had stopped under
+  gear with the shunt at 20 ns (and 10 ns) ran through under gear without it, as signoff's own plain decks
+  always had; a step limit of 10 ns instead of 20 ns stopped at the same instant. The command benches now try
+  gear at 20 ns without the shunt, then with it, then gear at 5 ns without and with it, and trapezoidal with the
+  shunt last. Gear at 20 ns took 444 s on a trim deck where trapezoidal took 314 s. The trim bench's samples may
+  take 90 minutes, since one that repeats a deck twice passes signoff's default 30.
 
 Held operating point at the slow corner
   The loop and noise benches compare the DC-held operating point with the settled transient. At the slow

@@ -61,17 +61,14 @@ def run(deck_text, directory, name):
     return text
 
 
-# Two numeric traps at the clock edges, both chaotic: the same deck under other numerics runs through.
-# - With trap integration and no shunt path, a run crawls for tens of minutes at nodes that only capacitors
-#   and off switches touch (the drivers' stack nodes, the comparator's hold plates). A 1 Tohm shunt from
-#   every node (rshunt, 1 pA at the supply) ends most of the crawls, yet one came back at another edge.
-#   At the slow corner, runs with it agree with gear runs without it within 5 uV of 0.26 V in the
-#   sensitivity deck and 1 uV at zero G in the trim deck. Every set below carries it, and gear comes first.
-# - ngspice sometimes stops with "timestep too small", under either method. The run is repeated with each
-#   set of numerics in turn and fails only when all of them stop. Gear at 10 ns costs about what it costs
-#   at 20 ns; trapezoidal, the cheapest when it runs, comes last since a crawl ends only at the time-out.
-NUMERICS = [("gear", "20n"), ("gear", "10n"), ("gear", "5n"), ("trap", "20n")]
-SHUNT = "rshunt=1e12"
+# ngspice stops some runs with "timestep too small" at a clock edge, and where it does is chaotic: the same
+# deck under other numerics runs through. A run is repeated with each set of numerics in turn and fails only
+# when all of them stop. A larger step limit alone seldom helps, since the steps at an edge are far below it;
+# a 1 Tohm shunt from every node (rshunt, 1 pA at the supply) moves the trajectory further. Gear comes first:
+# trapezoidal runs without the shunt crawled for tens of minutes at the slow corner, and trapezoidal, which
+# is the cheapest when it runs, comes last, since a crawl ends only at the time-out.
+NUMERICS = [("gear", "20n", ""), ("gear", "20n", "rshunt=1e12"), ("gear", "5n", ""),
+            ("gear", "5n", "rshunt=1e12"), ("trap", "20n", "rshunt=1e12")]
 OPTIONS = re.compile(r"^\.options method=\w+ reltol=1e-4$", re.M)
 TRAN = re.compile(r"^(\s*tran) 20n ", re.M)
 
@@ -81,12 +78,12 @@ def run_with_fallback(deck_text, directory, name):
     if not OPTIONS.search(deck_text) or not TRAN.search(deck_text):
         raise ValueError(f"{name}: deck lacks the options or tran line that the fallback sets")
     failures = []
-    for attempt, (method, step) in enumerate(NUMERICS, 1):
-        deck = OPTIONS.sub(f".options method={method} reltol=1e-4 {SHUNT}", deck_text)
+    for attempt, (method, step, shunt) in enumerate(NUMERICS, 1):
+        deck = OPTIONS.sub(f".options method={method} reltol=1e-4 {shunt}".rstrip(), deck_text)
         deck = TRAN.sub(lambda match: f"{match.group(1)} {step} ", deck)
         try:
             return run(deck, directory, f"{name}_{attempt}")
         except RuntimeError as error:
             failures.append(str(error))
-            print(f"{name}: attempt {attempt} stopped, {method} integration with {step} steps")
+            print(f"{name}: attempt {attempt} stopped, {method} integration with {step} steps {shunt}".rstrip())
     raise RuntimeError("; ".join(failures))
