@@ -112,7 +112,7 @@ Trapezoidal runs that crawl
   supply, and the comparator's SR-latch stack node at -0.23 V. With the shunt, the trim deck of sample 1 that
   had stopped at 121.9 us ran through in 314 s and agreed within 1 uV per cycle with a gear run at 10 ns; the
   quick deck agreed within 5 uV of 0.26 V.
-  The shunt does not end every crawl, and it makes gear stop more often. In the CI run that followed,
+  The shunt does not end every crawl, and under gear it seems to make stops likelier. In the CI run that followed,
   trapezoidal runs with it still stopped ("timestep too small") in 8 of the 21 decks whose first attempt had
   ended, and a trial copy of one quick deck, with the sensor's static plate capacitance drawn out as a plain
   capacitor, crawled at 3.06 us: the steps there cycled between 2 and 9 ps while the ground current alternated
@@ -123,7 +123,9 @@ Trapezoidal runs that crawl
   always had; a step limit of 10 ns instead of 20 ns stopped at the same instant. The command benches now try
   gear at 20 ns without the shunt, then with it, then gear at 5 ns without and with it, and trapezoidal with the
   shunt last. Gear at 20 ns took 444 s on a trim deck where trapezoidal took 314 s. The trim bench's samples may
-  take 90 minutes, since one that repeats a deck twice passes signoff's default 30.
+  take 90 minutes, since one that repeats a deck twice passes signoff's default 30. In the whole CI run with
+  this order (commit b672a2a), 9 of the 54 command-bench decks stopped under the first set and every one ran
+  through under a later set, one of them under the fourth.
 
 Held operating point at the slow corner
   The loop and noise benches compare the DC-held operating point with the settled transient. At the slow
@@ -153,7 +155,7 @@ Noise
 -----
 
 Noise at the fast corner
-  The noise estimate is 23.3 uG/rtHz at typical and 20.7 at slow, but 26.9 at fast against 25. At 85 C with
+  The noise estimate is 22.7 uG/rtHz at typical and 20.7 at slow, but 26.9 at fast against 25. At 85 C with
   the MIM at bcs, beta falls to 0.225, the P1 noise sampled at G (103 uV) reaches the output 3.4 times over,
   and the P2 output noise rises to 383 uV. The bench refers the output noise with the nominal C_A; referred to
   the fast corner's own gain, 6.9 % higher, the figure is 25.2, still over. The row is open. The P2 output

@@ -30,34 +30,33 @@ second, so that the comparator's own offset drops out of the mean code.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45. Unless marked, it
-comes from the last whole run of `.ci/run` in a fresh clone before this table was written. That run ended
-SIGNOFF FAIL: the loop and noise benches stopped at typical, three of the sixteen trim samples stopped in
-their sensitivity run, and the noise row at fast was not yet on the open list. The benches were mended after
-it (see the design notes); figures marked (a) are from `signoff sim` runs of the loop and noise benches at
-typical before switches and capacitors were added to their DC holds, and the trim figures are over the
-thirteen samples that finished. Open rows are listed with their reasons in `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45, and comes from the
+whole run of `.ci/run` in a fresh clone of commit b672a2a on 2026-12-23. That run ended SIGNOFF OPEN: every
+row that it failed is listed with its reason in `signoff/pending`. The trim figures are over its sixteen
+Monte Carlo samples at the slow corner (1.08 V, −40 °C, ss devices, MIM and resistors at their worst case).
+In that run 9 of the 54 decks of the command benches (chain and trim) stopped under their first numerics and
+ran through under the next sets (one needed its fourth); see the design notes.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typical: VOUT against Vdd·(C1−C2)/C_A, worst of −5, 0, +5 G | ±3 % FS | 0.74 % | | | met |
-| sensitivity, against typical, gain code 16 (untrimmed) | ±3 % | 0 | −6.70 % | +7.80 % | open: gain-trim search not built |
+| sensitivity, against typical, gain code 16 (untrimmed) | ±3 % | 0 (52.9 mV/V/G) | −6.70 % | +7.80 % | open: gain-trim search not built |
 | settling at the end of P2, full scale | ≤ 0.1 % | 0.010 % | 0.008 % | 0.011 % | met |
-| phase margin, lower of P1 and P2 | ≥ 55° | 88.6° (a) | 90.7° | 88.8° | met |
-| CM loop phase margin | ≥ 55° | 85.3° (a) | 88.4° | 86.3° | met |
+| phase margin, lower of P1 and P2 | ≥ 55° | 89.2° | 90.7° | 88.8° | met |
+| CM loop phase margin | ≥ 55° | 86.8° | 88.4° | 86.3° | met |
 | output CM error, ends of P1 and P2 | ≤ 50 mV | 2.3 mV | 2.0 mV | 3.3 mV | met |
 | start-up from a supply ramp | ≤ 20 cycles | 9 | 10 | 8 | met |
-| offset before trim, Monte Carlo at slow, worst | ≤ 1270 mG | | 817 mG | | met in 13 of 16 samples |
-| offset after trim, Monte Carlo at slow, worst | ≤ 40 mG | | 30.6 mG | | met in 13 of 16 samples |
-| trim converged, every sample | 1 | | 1 | | met in 13 of 16 samples |
-| noise, estimate from .noise, folded to fs/2 | ≤ 25 uG/rtHz | 23.3 (a) | 20.7 | 26.9 | open at fast |
-| noise, stretch | ≤ 15 uG/rtHz | 23.3 (a) | 20.7 | 26.9 | stretch, unmet |
+| offset before trim, Monte Carlo at slow, worst | ≤ 1270 mG | | 825 mG | | met in 16 of 16 samples |
+| offset after trim, Monte Carlo at slow, worst | ≤ 40 mG | | 30.7 mG | | met in 16 of 16 samples (1.7 to 30.7 mG) |
+| trim converged, every sample | 1 | | 1 | | met in 16 of 16 samples |
+| noise, estimate from .noise, folded to fs/2 | ≤ 25 uG/rtHz | 22.7 | 20.7 | 26.9 | open at fast |
+| noise, stretch | ≤ 15 uG/rtHz | 22.7 | 20.7 | 26.9 | stretch, unmet |
 | supply power | ≤ 150 uW | 71.0 uW | | | met |
 | comparator kick (own row), VOUT ±50 ns about the decision | ≤ 0.1 LSB | 0.013 LSB | | | met |
-| held operating point of loop and noise benches (own rows) | ≤ 10 mV | 6.9 mV (a) | 26.8 mV | 34.9 mV | open at slow and fast |
+| held operating point of loop and noise benches (own rows) | ≤ 10 mV | 0.7 mV | 26.6 mV | 34.6 mV | open at slow and fast |
 | model agreement, nonlinearity, logic bench and reset, flow | | | | | open: not built |
 
-That CI run took about 43 minutes of wall time on 8 cores, most of it in the trim Monte Carlo.
+That CI run took 2764 s (46 minutes) of wall time on 8 cores, most of it in the trim Monte Carlo.
 
 The macro's blocks are in `cells/`, one subcircuit a file; `cells/sense_top.spice` joins them. The trim
 controller is `rtl/trim_ctrl.sv`; during the trim bench it runs inside ngspice through d_cosim and Icarus.
