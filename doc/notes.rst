@@ -110,22 +110,23 @@ Trapezoidal runs that crawl
   from every node (rshunt) in 70 s; its copy without the shunt was still at 3.1 us after 2.5 minutes. Nodes that
   only capacitors and off switches touch are the suspects: a bit driver's stack node sat at 1.27 V with a 1.08 V
   supply, and the comparator's SR-latch stack node at -0.23 V. With the shunt, the trim deck of sample 1 that
-  had stopped at 121.9 us ran through in 314 s and agreed within 1 uV per cycle with a gear run at 10 ns; the
-  quick deck agreed within 5 uV of 0.26 V.
-  The shunt does not end every crawl, and under gear it seems to make stops likelier. In the CI run that followed,
-  trapezoidal runs with it still stopped ("timestep too small") in 8 of the 21 decks whose first attempt had
-  ended, and a trial copy of one quick deck, with the sensor's static plate capacitance drawn out as a plain
-  capacitor, crawled at 3.06 us: the steps there cycled between 2 and 9 ps while the ground current alternated
-  by 84 uA from point to point, which looks like the trapezoidal ringing that gear damps. In the run after that,
-  with gear first and the shunt in every set, one sample's quick deck stopped under all four sets, and the quick
-  deck at typical stopped at 18.65 us with node vdd under gear at 20 ns. Two quick decks that had stopped under
-  gear with the shunt at 20 ns (and 10 ns) ran through under gear without it, as signoff's own plain decks
-  always had; a step limit of 10 ns instead of 20 ns stopped at the same instant. The command benches now try
-  gear at 20 ns without the shunt, then with it, then gear at 5 ns without and with it, and trapezoidal with the
-  shunt last. Gear at 20 ns took 444 s on a trim deck where trapezoidal took 314 s. The trim bench's samples may
-  take 90 minutes, since one that repeats a deck twice passes signoff's default 30. In the whole CI run with
-  this order (commit b672a2a), 9 of the 54 command-bench decks stopped under the first set and every one ran
-  through under a later set, one of them under the fourth.
+  had stopped at 121.9 us ran through in 314 s and agreed within 1 uV in the ten cycles compared (40 to 49) with
+  a gear run at 10 ns; the quick deck agreed within 5 uV of 0.26 V.
+  The shunt does not end every crawl, and under gear it seems to make stops likelier. In the CI run that
+  followed, trapezoidal runs with it still stopped ("timestep too small") in 8 of the 21 decks whose first
+  attempt had ended, and a trial copy of one quick deck, with the sensor's static plate capacitance drawn out as
+  a plain capacitor, crawled at 3.06 us: the steps there cycled between 2 and 9 ps while the ground current
+  alternated by 84 uA from point to point, which looks like the trapezoidal ringing that gear damps. In the run
+  after that, with gear first and the shunt in every set, one sample's quick deck stopped under all four sets,
+  and the quick deck at typical stopped at 18.65 us with node vdd under gear at 20 ns. Two quick decks that had
+  stopped under gear with the shunt at 20 ns (and 10 ns) ran through under gear without it, as signoff's own
+  transient decks (quick, settle, cm, startup, power) had in the four whole CI runs whose logs reach the
+  verdict; a step limit of 10 ns instead of 20 ns stopped at the same instant. The command benches now try gear
+  at 20 ns without the shunt, then with it, then gear at 5 ns without and with it, and trapezoidal with the
+  shunt last. On one trim deck, with the shunt, gear at 20 ns took 444 s and trapezoidal 314 s; gear at 20 ns
+  without it took 481 s. The trim bench's samples may take 90 minutes, since one that repeats a deck twice
+  passes signoff's default 30. In the whole CI run with this order (commit b672a2a), 9 of the 54 command-bench
+  decks stopped under the first set and every one ran through under a later set, one of them under the fourth.
 
 Held operating point at the slow corner
   The loop and noise benches compare the DC-held operating point with the settled transient. At the slow
