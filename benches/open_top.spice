@@ -5,8 +5,7 @@
 xsensor rdrv sp sn vss sensor accel={accel} imbalance={imbalance}
 xclock p1 p2 p1i p1b p2i p2b drv drvb clk_cmp vdd vss clockgen
 xbias ibias vbp vbpc vbnc vbn vbcm vcm vdd vss bias
-xota gn gp xp xn cmctl vbp vbpc vbnc vbn vdd vss ota
-xcmfb outp outn cmctl vcm vbcm p1i p1b p2i p2b vdd vss cmfb
+xcore gn gp xp xn outp outn cmctl vbp vbpc vbnc vbn vcm vbcm p1i p1b p2i p2b vdd vss ota_core
 xfront sp sn sump sumn gp gn outp outn rdrv vcm p1i p1b drv drvb vdd vss frontend
 xgain sump sumn outp outn vcm gain4 gain3 gain2 gain1 gain0 vdd vss gain_array
 xtrim sump sumn trim6 trim5 trim4 trim3 trim2 trim1 trim0 drv drvb vdd vss trim_array

@@ -6,7 +6,8 @@ xclock p1_in p2_in p1 p1b p2 p2b drv drvb clk_cmp vdd vss clockgen
 xbias ibias vbp vbpc vbnc vbn vbcm vcm vdd vss bias
 
 * AMPLIFIER CORE
-xcore gn gp outp outn cmctl vbp vbpc vbnc vbn vcm vbcm p1 p1b p2 p2b vdd vss ota_core
+* The CMFB senses the outputs through its own pins, joined here.
+xcore gn gp outp outn outp outn cmctl vbp vbpc vbnc vbn vcm vbcm p1 p1b p2 p2b vdd vss ota_core
 
 * SUMMING NODES
 xfront sp sn sump sumn gp gn outp outn rdrv vcm p1 p1b drv drvb vdd vss frontend
