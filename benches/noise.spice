@@ -5,7 +5,8 @@ eisfall-sense noise: .noise in the P1 and P2 configurations, loops held at DC as
 .include benches/codes.spice
 .include cells/ota_core.spice
 .include benches/open_top.spice
-.param accel=0 imbalance=0 gain=16 trim=64 swap=0
+.param accel=0 imbalance=0 trim=64 swap=0
+.include benches/gain_code.spice
 .options method=gear reltol=1e-4
 
 .control

@@ -7,7 +7,8 @@ eisfall-sense power: supply current over one settled cycle at 0 G
 .include benches/clocks.spice
 .include benches/codes.spice
 .include benches/start.spice
-.param accel=0 imbalance=0 gain=16 trim=64 swap=0
+.param accel=0 imbalance=0 trim=64 swap=0
+.include benches/gain_code.spice
 .options method=gear reltol=1e-4
 
 .control

@@ -1,4 +1,4 @@
-eisfall-sense quick: whole circuit at -5, 0 and +5 G, gain code 16
+eisfall-sense quick: whole circuit at -5, 0 and +5 G at the corner's gain code
 .include benches/sensor.spice
 .include cells/ota_core.spice
 .include cells/sense_top.spice
@@ -7,12 +7,13 @@ eisfall-sense quick: whole circuit at -5, 0 and +5 G, gain code 16
 .include benches/clocks.spice
 .include benches/codes.spice
 .include benches/start.spice
-.param accel=0 imbalance=0 gain=16 trim=64 swap=0
+.param accel=0 imbalance=0 trim=64 swap=0
+.include benches/gain_code.spice
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save outp outn vdd xdut.clk_cmp
+save outp outn vdd xdut.clk_cmp gain_code mim_ratio
 set labels = ( m5 z p5 )
 set index = 1
 foreach accel -5 0 5
@@ -32,6 +33,8 @@ foreach accel -5 0 5
   let kick = vafter - vbefore
   echo "vout_$labels[$index] = $&vout"
   echo "kick_$labels[$index] = $&kick"
+  meas tran corner_code find v(gain_code) at=0
+  meas tran corner_mim find v(mim_ratio) at=0
 
   let index = $index + 1
   set index = "$&index"

@@ -6,7 +6,8 @@ eisfall-sense settle: end of P2 against a P2 held ten times longer, +-5 G
 .include benches/macro.spice
 .include benches/codes.spice
 .include benches/start.spice
-.param accel=0 imbalance=0 gain=16 trim=64 swap=0
+.param accel=0 imbalance=0 trim=64 swap=0
+.include benches/gain_code.spice
 .options method=gear reltol=1e-4
 
 * CLOCKS

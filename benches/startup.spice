@@ -6,7 +6,8 @@ eisfall-sense startup: supply ramp over 10 us with clocks running, output common
 .include benches/macro.spice
 .include benches/clocks.spice
 .include benches/codes.spice
-.param accel=0 imbalance=0 gain=16 trim=64 swap=0 ramp_from=0
+.param accel=0 imbalance=0 trim=64 swap=0 ramp_from=0
+.include benches/gain_code.spice
 .options method=gear reltol=1e-4
 
 .control

@@ -15,13 +15,22 @@ CLOCK_HZ = 160e3
 
 def quick(values, vdd):
     vout = {ACCELS[label]: values[f"vout_{label}"] for label in ACCELS}
-    lsb = vdd * TRIM_UNIT / measure.feedback_cap(16)
+    code, mim = corner_code(values), values["corner_mim"]
+    lsb = vdd * TRIM_UNIT * mim / measure.feedback_cap(code, mim)
     kick = measure.worst(values[f"kick_{label}"] for label in ACCELS)
     return {
-        "transfer_err_pct": measure.transfer_error_pct(vout, vdd, 16),
+        "gain_code": code,
+        "transfer_err_pct": measure.transfer_error_pct(vout, vdd, code, mim),
         "sens_mv_v_g": measure.sensitivity(vout[-5.0], vout[5.0], vdd),
         "kick_lsb": abs(kick) / lsb,
     }
+
+
+def corner_code(values):
+    code = round(values["corner_code"])
+    if abs(values["corner_code"] - code) > 1e-6:
+        raise ValueError(f"gain code reads {values['corner_code']}, not a code")
+    return code
 
 
 def common_mode(values, vdd):
@@ -95,7 +104,7 @@ def small_signal_gain(vdd, gain_code=16):
 OPERATING_POINT = [f"{node}_{kind}_{phase}" for node in ("cm", "g") for kind in ("op", "tran") for phase in ("p1", "p2")]
 
 BENCHES = {
-    "quick": (quick, [f"{kind}_{label}" for kind in ("vout", "kick") for label in ACCELS]),
+    "quick": (quick, [f"{kind}_{label}" for kind in ("vout", "kick") for label in ACCELS] + ["corner_code", "corner_mim"]),
     "cm": (common_mode, [f"cm_{phase}_{label}" for phase in ("p1", "p2") for label in ACCELS]),
     "power": (power, ["supply_current", "supply_voltage"]),
     "settle": (settle, [f"{kind}_{label}" for kind in ("vend", "vfinal") for label in ("m5", "p5")]),

@@ -190,3 +190,22 @@ def test_trim_offsets_and_mean():
     assert measure.rounded_mean(39, 40) == 40
     assert measure.rounded_mean(69, 70) == 70
     assert measure.rounded_mean(127, 127) == 127
+
+
+def test_zero_g_slope_against_secant():
+    # 125.3 fF/G at 0 G against a secant of 128.6 fF/G over +-5 G
+    assert measure.zero_g_share() == pytest.approx(125.3 / 128.6, rel=2e-3)
+    secant = measure.sensitivity(measure.ideal_vout(-5, 1.08, 16), measure.ideal_vout(5, 1.08, 16), 1.08)
+    slope = measure.zero_g_slope(1.08, 16)
+    assert 1000 * slope / 1.08 == pytest.approx(secant * measure.zero_g_share(), rel=1e-6)
+    assert measure.zero_g_slope(1.08, 6, 1.1) == pytest.approx(slope, rel=0.01)
+    assert measure.zero_g_slope(1.08, 16, 1.1) == pytest.approx(slope / 1.1)
+
+
+def test_offset_in_both_referrals():
+    # 2.28 mV at 1.08 V reads 39.4 mG by the secant and 40.4 mG by the slope at 0 G
+    secant = 1.08 * 128.6e-15 / 2.4e-12
+    slope = secant * measure.zero_g_share()
+    assert measure.offset_mg(2.28e-3, secant) == pytest.approx(39.4, abs=0.1)
+    assert measure.offset_mg(2.28e-3, slope) == pytest.approx(40.4, abs=0.1)
+    assert measure.offset_mg(-2.28e-3, slope) == pytest.approx(-measure.offset_mg(2.28e-3, slope))

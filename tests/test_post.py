@@ -15,6 +15,8 @@ def ideal_quick_values(vdd):
     for label, accel in post.ACCELS.items():
         values[f"vout_{label}"] = measure.ideal_vout(accel, vdd, 16)
         values[f"kick_{label}"] = 0.0
+    values["corner_code"] = 16.0
+    values["corner_mim"] = 1.0
     return values
 
 
@@ -32,6 +34,19 @@ def test_quick_known_answers():
     values["kick_p5"] = -0.2 * lsb
     values["kick_m5"] = 0.1 * lsb
     assert post.quick(values, 1.2)["kick_lsb"] == pytest.approx(0.2)
+
+
+def test_quick_at_a_corner_code():
+    values = {f"vout_{label}": measure.ideal_vout(accel, 1.08, 6, mim_ratio=1.1) for label, accel in post.ACCELS.items()}
+    values.update({f"kick_{label}": 0.0 for label in post.ACCELS}, corner_code=6.0, corner_mim=1.1)
+    figures = post.quick(values, 1.08)
+    assert figures["gain_code"] == 6
+    assert figures["transfer_err_pct"] == pytest.approx(0, abs=1e-9)
+    values["corner_code"] = 16.0
+    assert abs(post.quick(values, 1.08)["transfer_err_pct"]) > 3
+    values["corner_code"] = 6.4
+    with pytest.raises(ValueError):
+        post.quick(values, 1.08)
 
 
 def test_power_and_cm():

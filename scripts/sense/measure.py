@@ -25,15 +25,38 @@ def plate_caps(accel_g, imbalance=0.0):
     return c1, c2
 
 
-def feedback_cap(gain_code):
+def feedback_cap(gain_code, mim_ratio=1.0):
+    """C_A at a gain code, with every MIM scaled by the corner's area ratio."""
     if not 0 <= gain_code < 2 ** GAIN_BITS:
         raise ValueError(f"gain code {gain_code} outside the array")
-    return CA_NOMINAL * (CA_FIXED + CA_ARRAY * gain_code / (2 ** GAIN_BITS - 1))
+    if mim_ratio <= 0:
+        raise ValueError("MIM ratio must be positive")
+    return mim_ratio * CA_NOMINAL * (CA_FIXED + CA_ARRAY * gain_code / (2 ** GAIN_BITS - 1))
 
 
-def ideal_vout(accel_g, vdd, gain_code, imbalance=0.0):
+def ideal_vout(accel_g, vdd, gain_code, imbalance=0.0, mim_ratio=1.0):
     c1, c2 = plate_caps(accel_g, imbalance)
-    return vdd * (c1 - c2) / feedback_cap(gain_code)
+    return vdd * (c1 - c2) / feedback_cap(gain_code, mim_ratio)
+
+
+def zero_g_share():
+    """Slope of C1 - C2 at 0 G over its secant across -5 to +5 G, from the plate geometry alone."""
+    step = 1e-4
+    slope = (plate_difference(step) - plate_difference(-step)) / (2 * step)
+    secant = (plate_difference(FULL_SCALE_G) - plate_difference(-FULL_SCALE_G)) / (2 * FULL_SCALE_G)
+    return slope / secant
+
+
+def plate_difference(accel_g):
+    c1, c2 = plate_caps(accel_g)
+    return c1 - c2
+
+
+def zero_g_slope(vdd, gain_code, mim_ratio=1.0):
+    """Ideal output volts per G at 0 G."""
+    step = 1e-4
+    return (ideal_vout(step, vdd, gain_code, mim_ratio=mim_ratio)
+            - ideal_vout(-step, vdd, gain_code, mim_ratio=mim_ratio)) / (2 * step)
 
 
 def worst(values):
@@ -44,10 +67,11 @@ def worst(values):
     return max(values, key=abs)
 
 
-def transfer_error_pct(vout_by_g, vdd, gain_code):
+def transfer_error_pct(vout_by_g, vdd, gain_code, mim_ratio=1.0):
     """Worst error of VOUT against Vdd*(C1-C2)/C_A, as a percentage of full scale."""
-    full_scale = ideal_vout(FULL_SCALE_G, vdd, gain_code)
-    return worst(100 * (v - ideal_vout(g, vdd, gain_code)) / full_scale for g, v in vout_by_g.items())
+    full_scale = ideal_vout(FULL_SCALE_G, vdd, gain_code, mim_ratio=mim_ratio)
+    return worst(100 * (v - ideal_vout(g, vdd, gain_code, mim_ratio=mim_ratio)) / full_scale
+                 for g, v in vout_by_g.items())
 
 
 def sensitivity(vout_minus, vout_plus, vdd):
