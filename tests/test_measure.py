@@ -209,3 +209,74 @@ def test_offset_in_both_referrals():
     assert measure.offset_mg(2.28e-3, secant) == pytest.approx(39.4, abs=0.1)
     assert measure.offset_mg(2.28e-3, slope) == pytest.approx(40.4, abs=0.1)
     assert measure.offset_mg(-2.28e-3, slope) == pytest.approx(-measure.offset_mg(2.28e-3, slope))
+
+
+def array_sensitivity(code, mim_ratio=1.0):
+    """Sensitivity of an ideal amplifier, inversely proportional to C_A."""
+    return 1e-12 / measure.feedback_cap(code, mim_ratio)
+
+
+def test_gain_code_estimate_inverts_the_array():
+    target = array_sensitivity(16)
+    assert measure.gain_code_estimate(16, target, target) == pytest.approx(16)
+    assert measure.gain_code_estimate(6, array_sensitivity(6, 1.1), target) == pytest.approx(5.89, abs=0.01)
+    assert measure.gain_code_estimate(28, array_sensitivity(28, 0.9), target) == pytest.approx(28.36, abs=0.01)
+    # a sensitivity twice the target asks for twice the capacitance, not half
+    assert measure.gain_code_estimate(16, 2 * target, target) == pytest.approx(2 * (95.214 + 16) - 95.214, abs=0.01)
+    with pytest.raises(ValueError):
+        measure.gain_code_estimate(16, -target, target)
+    with pytest.raises(ValueError):
+        measure.gain_code_estimate(16, target, 0)
+
+
+def run_search(mim_ratio, first):
+    target = array_sensitivity(16)
+    measured = {}
+    code, done = first, False
+    while not done:
+        assert code not in measured and len(measured) < 6
+        measured[code] = array_sensitivity(code, mim_ratio)
+        code, done = measure.gain_search_step(measured, target)
+    return code, sorted(measured)
+
+
+def test_gain_search_finds_the_nearest_code():
+    # MIM at +10 %: code 5.89 by the relation, so 6 is nearest and 5 closes the bracket
+    assert run_search(1.1, 6) == (6, [5, 6])
+    assert run_search(1.1, 16) == (6, [5, 6, 16])
+    assert run_search(0.9, 28) == (28, [28, 29])
+    assert run_search(1.0, 16) == (16, [16, 17])
+    # beyond the array the search ends at its end
+    assert run_search(1.3, 4) == (0, [0, 4])
+    assert run_search(0.7, 28) == (31, [28, 31])
+
+
+def test_gain_search_picks_the_nearer_of_the_pair_in_both_orders():
+    assert measure.gain_search_step({9: 1.004, 10: 0.990}, 1.0) == (9, True)
+    assert measure.gain_search_step({9: 1.010, 10: 0.996}, 1.0) == (10, True)
+    assert measure.gain_search_step({10: 0.996, 9: 1.010}, 1.0) == (10, True)
+
+
+def test_gain_search_steps_towards_the_target():
+    # too sensitive means too little C_A, so the next code is higher
+    code, done = measure.gain_search_step({16: 1.02}, 1.0)
+    assert not done and code == 18
+    code, done = measure.gain_search_step({16: 0.98}, 1.0)
+    assert not done and code == 14
+    # a guess on a measured code moves into the open interval
+    code, done = measure.gain_search_step({16: 1.001}, 1.0)
+    assert not done and code == 17
+
+
+@pytest.mark.parametrize("measured,target", [
+    ({}, 1.0),
+    ({16: 1.0, 17: 1.01}, 1.0),
+    ({16: 1.0, 17: 1.0}, 1.0),
+    ({16: -1.0}, 1.0),
+    ({32: 1.0}, 1.0),
+    ({16: 1.0}, 0.0),
+    ({16: float("nan")}, 1.0),
+])
+def test_gain_search_rejects_bad_input(measured, target):
+    with pytest.raises(ValueError):
+        measure.gain_search_step(measured, target)

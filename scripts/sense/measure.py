@@ -87,6 +87,44 @@ def deviation_pct(value, reference):
     return 100 * (value / reference - 1)
 
 
+def gain_code_estimate(gain_code, sens, target):
+    """Code, not rounded, whose C_A brings a sensitivity measured at gain_code to the target, by the array's relation."""
+    if sens <= 0 or target <= 0:
+        raise ValueError("sensitivities must be positive")
+    fixed = CA_FIXED / CA_ARRAY * (2 ** GAIN_BITS - 1)
+    return (fixed + gain_code) * sens / target - fixed
+
+
+def gain_search_step(sens_by_code, target):
+    """Next gain code to measure and whether the search is done; once done, the code nearest the target.
+
+    Sensitivity falls as the code rises. The search is done when two adjacent codes straddle the target, or an
+    end of the array is measured on the far side of it."""
+    if not sens_by_code:
+        raise ValueError("no measured gain code")
+    codes = sorted(sens_by_code)
+    for code in codes:
+        feedback_cap(code)
+        if not sens_by_code[code] > 0:
+            raise ValueError(f"sensitivity at gain code {code} is not positive")
+    for low, high in zip(codes, codes[1:]):
+        if sens_by_code[high] >= sens_by_code[low]:
+            raise ValueError(f"sensitivity does not fall from gain code {low} to {high}")
+    if target <= 0:
+        raise ValueError("target must be positive")
+
+    above = [code for code in codes if sens_by_code[code] >= target]
+    below = [code for code in codes if sens_by_code[code] < target]
+    lowest, highest = (max(above) if above else -1), (min(below) if below else 2 ** GAIN_BITS)
+    if highest - lowest == 1:
+        pair = [code for code in (lowest, highest) if code in sens_by_code]
+        return min(pair, key=lambda code: (abs(sens_by_code[code] - target), code)), True
+
+    nearest = min(codes, key=lambda code: abs(sens_by_code[code] - target))
+    guess = round(gain_code_estimate(nearest, sens_by_code[nearest], target))
+    return max(lowest + 1, min(highest - 1, guess)), False
+
+
 def settle_error_pct(pairs):
     """Worst of (end of P2 - final) / final over (end, final) pairs, in percent."""
     errors = []
