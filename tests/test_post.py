@@ -129,6 +129,17 @@ def test_typical_header():
         runs.typical_header(HEADER.replace(".temp -40\n", ""))
 
 
+def test_tester_header_moves_only_temperature_and_supply():
+    tester = runs.tester_header(HEADER)
+    assert ".temp 27" in tester and ".param vdd=1.2" in tester
+    assert "mos_ss" in tester and "res_wcs" in tester and "cap_wcs" in tester and "seed=3" in tester
+    assert "-40" not in tester and "1.08" not in tester
+    with pytest.raises(ValueError):
+        runs.tester_header(HEADER.replace(".param vdd=1.08\n", ""))
+    with pytest.raises(ValueError):
+        runs.tester_header(HEADER + ".temp 85\n")
+
+
 def test_compose_keeps_title_first():
     deck = runs.compose("title line\n.include x\n.end\n", "* hdr\n", "/n/cells.spice")
     assert deck.splitlines()[:3] == ["title line", "* hdr", ".include /n/cells.spice"]

@@ -14,6 +14,7 @@ TYPICAL = [
     (r"^\.temp .*$", ".temp 27"),
     (r"^\.param vdd=.*$", ".param vdd=1.2"),
 ]
+TESTER = [(r"^\.temp .*$", ".temp 27"), (r"^\.param vdd=.*$", ".param vdd=1.2")]
 
 
 def command_settings():
@@ -28,6 +29,15 @@ def typical_header(header):
         header, count = re.subn(pattern, replacement, header, flags=re.M)
         if count == 0 and not pattern.startswith("(cornerHBT") and not pattern.startswith("(cornerDIO"):
             raise ValueError(f"header has no line for {pattern}")
+    return header
+
+
+def tester_header(header):
+    """The corner's header moved to the tester's 27 C and 1.2 V, its process, MIM, resistor and mismatch kept."""
+    for pattern, replacement in TESTER:
+        header, count = re.subn(pattern, replacement, header, flags=re.M)
+        if count != 1:
+            raise ValueError(f"header has {count} lines for {pattern}")
     return header
 
 
