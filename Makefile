@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test quick signoff ci crossings clean
+.PHONY: all build deps test quick signoff ci crossings clean
 
 all: build
 
@@ -11,12 +11,15 @@ build:
 	$(MAKE) -C rtl cosim
 
 # OWN TESTS
-test: build
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest
+
+test: build deps
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C rtl test
 
 # MAIN JOB
-quick:
+quick: build
 	signoff sim signoff/sense.toml quick --corner tt
 
 # SIGN-OFF

@@ -3,6 +3,7 @@
 * The wiring is that of the macro.
 
 xsensor rdrv sp sn vss sensor accel={accel} imbalance={imbalance}
+xdecap vdd vss decap
 xclock p1 p2 p1i p1b p2i p2b drv drvb clk_cmp vdd vss clockgen
 xbias ibias vbp vbpc vbnc vbn vbcm vcm vdd vss bias
 xcore gn gp xp xn outp outn cmctl vbp vbpc vbnc vbn vcm vbcm p1i p1b p2i p2b vdd vss ota_core

@@ -19,7 +19,7 @@ set index = 1
 foreach accel -5 0 5
   alterparam accel=$accel
   reset
-  tran 20n 18.75u
+  tran 50n 18.75u
   let vdiff = v(outp) - v(outn)
 
   * end of the third P2, and either side of the comparator's decision

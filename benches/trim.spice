@@ -5,30 +5,31 @@ eisfall-sense trim: the controller's two searches at 0 G with an imbalanced sens
 .include benches/harness.spice
 .include benches/clocks.spice
 .include benches/start.spice
-.param accel=0 imbalance=100f gain=16
-* The trim bench sets the integration method and step, and repeats a run that stops with other numerics.
+.param accel=0 imbalance=100f noise_level=0
+.include benches/gain_code.spice
 .options method=gear reltol=1e-4
 
 * SENSOR WITH NOISE
-* The circuit's own noise, sized from the noise bench, enters in series with the SP stator. A new level every
-* half cycle, changing inside the non-overlap gaps, gives each P2 an independent sample. trrandom draws from
-* the run's seed, so each Monte Carlo sample has its own sequence.
-* noise_out is the rms of one output sample: 0.32 mV from the noise bench at the slow corner (21.2 uG/rtHz)
-* and the comparator's estimated 0.17 mV (hold capacitors' kT/C and the StrongARM), added in power. A step v
-* on the stator moves the output by v*C1/C_A.
-.param noise_out=0.36m
+* The circuit's own noise enters in series with the SP stator, on the bench side of the pin. Its level changes
+* every half cycle inside the non-overlap gaps, so each decision sees the difference of two draws, and the trim
+* command sets noise_level to the per-decision sigma over sqrt(2), referred to the stator by C_A/C1. trrandom
+* draws from the run's seed, so each Monte Carlo sample has its own sequence. The gate lets the noise through
+* only in the cycles whose decisions the searches use (3 to 9 and 11 to 17); the offsets are read without it.
 xsensor rdrv sp_sensor sn vss sensor accel={accel} imbalance={imbalance}
-vnoise sp_sensor sp trrandom(2 {period/2} 3.1u {noise_out*2.41/(sqrt(2)*2.185)} 0)
+vnoise noise_raw 0 trrandom(2 {period/2} 3.1u {noise_level} 0)
+vgate noise_gate 0 pwl(0 0 {3*period-50n} 0 {3*period-48n} 1 {10*period-50n} 1 {10*period-48n} 0
++ {11*period-50n} 0 {11*period-48n} 1 {18*period-50n} 1 {18*period-48n} 0)
+bnoise sp_sensor sp v = v(noise_raw)*v(noise_gate)
 xdut vdd vss ibias p1 p2 rdrv sp sn outp outn cmp swap
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 gain4 gain3 gain2 gain1 gain0 sense_top
 ccmp_load cmp 0 20f
 
 * CONTROLLER
 * The controller steps on P1's falling edge. rst_n starts high and pulses low, since the co-simulation sees
-* no falling edge on an input that is low from the start; start is high across the edge of cycle 18.
+* no falling edge on an input that is low from the start; start is high across the edge of cycle 3.
 * The bridges' two thresholds are equal, so a slow edge never passes through an unknown state.
 vrst rst_source 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 2u 0 2.002u {vdd})
-vstart start_source 0 pwl(0 0 {18*period+1u} 0 {18*period+1.002u} {vdd} {18*period+5u} {vdd} {18*period+5.002u} 0)
+vstart start_source 0 pwl(0 0 {3*period+1u} 0 {3*period+1.002u} {vdd} {3*period+5u} {vdd} {3*period+5.002u} 0)
 aclock_in [p1 rst_source start_source cmp] [p1_digital rst_digital start_digital cmp_digital] to_digital
 aclock_invert p1_digital clk_digital inverter
 acontroller [clk_digital rst_digital start_digital cmp_digital]
@@ -50,14 +51,14 @@ rswap swap_source swap 1k
 
 .control
 set num_threads=1
-save outp outn vdd trim6 trim5 trim4 trim3 trim2 trim1 trim0 swap done
-tran 20n 312.5u
+save outp outn vdd trim6 trim5 trim4 trim3 trim2 trim1 trim0 swap done gain_code mim_ratio
+tran 50n 125u
 let vdiff = v(outp) - v(outn)
 let code = (64*v(trim6) + 32*v(trim5) + 16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0))/mean(v(vdd))
 
 * per-cycle outputs at the end of P2, and the codes that the controller holds
 let cycle = 0
-while cycle < 50
+while cycle < 20
   let at = cycle*6.25u + 6.136u
   meas tran vout find vdiff at=$&at
   meas tran code_now find code at=$&at
@@ -69,5 +70,7 @@ while cycle < 50
 end
 meas tran done_at when v(done)=0.5 rise=1
 echo "done_at = $&done_at"
+meas tran corner_code find v(gain_code) at=0
+meas tran corner_mim find v(mim_ratio) at=0
 .endc
 .end

@@ -1,6 +1,9 @@
 .subckt sense_top vdd vss ibias p1_in p2_in rdrv sp sn outp outn cmp swap
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 gain4 gain3 gain2 gain1 gain0
 
+* SUPPLY
+xdecap vdd vss decap
+
 * CLOCKS AND BIAS
 xclock p1_in p2_in p1 p1b p2 p2b drv drvb clk_cmp vdd vss clockgen
 xbias ibias vbp vbpc vbnc vbn vbcm vcm vdd vss bias

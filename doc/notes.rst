@@ -118,15 +118,31 @@ Trapezoidal runs that crawl
   a plain capacitor, crawled at 3.06 us: the steps there cycled between 2 and 9 ps while the ground current
   alternated by 84 uA from point to point, which looks like the trapezoidal ringing that gear damps. In the run
   after that, with gear first and the shunt in every set, one sample's quick deck stopped under all four sets,
-  and the quick deck at typical stopped at 18.65 us with node vdd under gear at 20 ns. Two quick decks that had
-  stopped under gear with the shunt at 20 ns (and 10 ns) ran through under gear without it, as signoff's own
-  transient decks (quick, settle, cm, startup, power) had in the four whole CI runs whose logs reach the
-  verdict; a step limit of 10 ns instead of 20 ns stopped at the same instant. The command benches now try gear
-  at 20 ns without the shunt, then with it, then gear at 5 ns without and with it, and trapezoidal with the
-  shunt last. On one trim deck, with the shunt, gear at 20 ns took 444 s and trapezoidal 314 s; gear at 20 ns
-  without it took 481 s. The trim bench's samples may take 90 minutes, since one that repeats a deck twice
-  passes signoff's default 30. In the whole CI run with this order (commit b672a2a), 9 of the 54 command-bench
-  decks stopped under the first set and every one ran through under a later set, one of them under the fourth.
+  and the quick deck at typical stopped at 18.65 us with node vdd under gear at 20 ns. That fallback through
+  five sets of numerics has since been replaced by a single repeat (next entry).
+
+Stops just after the falling edge of P2
+  Decks still stopped with "timestep too small" ("trouble with node vdd") a few nanoseconds after P2 falls,
+  while the StrongARM resolves. Three attempts were recorded on the quick deck at the slow corner with
+  mismatch, seeds 1 to 16, run outside CI:
+
+  - Supply decoupling. The macro had no capacitance of its own on vdd behind the bench's 0.5 ohm, so it now
+    carries 95 pF of NMOS gate capacitance (cell decap), which a real supply needs for the drive and
+    comparator edges anyway. Two of 16 decks still stopped (seeds 6 and 10), and the seed-6 deck without the
+    decoupling ran through.
+  - The failing solve itself. The seed-6 deck stops at the same instant (6.1547 us) with itl4 raised to 40 or
+    100 and with maxord=2, so neither more Newton iterations nor a lower order get past it. Every change
+    that moves the trajectory before that instant lets it run through: gmin, vntol, abstol, chgtol or trtol
+    changed, or a 0 V source in series with the comparator's or the clock generator's supply. A single
+    deck that runs through after a change therefore says nothing about a remedy.
+  - A 50 ns step limit in place of 20 ns. One of 16 decks stopped (seed 12), the outputs of the other 15
+    agreed with the 20 ns runs within 2.3 uV, and a deck took 18 % less CPU time.
+
+  The step falls to 2.5e-20 s before ngspice gives up, where the node with the most capacitance (vdd) is
+  the one that fails the convergence test, so the node's name does not point at the cause. The cause is not
+  found. Every deck now runs with a 50 ns step limit; the command benches (trim and chain) repeat a stopped
+  deck once with a 20 ns limit and print the number of repeats as a figure, held by project rows of at most
+  0 that stay open in signoff/pending. The plain decks that signoff runs itself cannot repeat.
 
 Held operating point at the slow corner
   The loop and noise benches compare the DC-held operating point with the settled transient. At the slow

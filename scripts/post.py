@@ -7,7 +7,6 @@ from pathlib import Path
 from sense import measure
 
 ACCELS = {"m5": -5.0, "z": 0.0, "p5": 5.0}
-TRIM_UNIT = 2.544e-15
 VCM_SHARE = 0.35
 STARTUP_CYCLES = 25
 CLOCK_HZ = 160e3
@@ -16,7 +15,7 @@ CLOCK_HZ = 160e3
 def quick(values, vdd):
     vout = {ACCELS[label]: values[f"vout_{label}"] for label in ACCELS}
     code, mim = corner_code(values), values["corner_mim"]
-    lsb = vdd * TRIM_UNIT * mim / measure.feedback_cap(code, mim)
+    lsb = vdd * measure.TRIM_UNIT * mim / measure.feedback_cap(code, mim)
     kick = measure.worst(values[f"kick_{label}"] for label in ACCELS)
     return {
         "gain_code": code,

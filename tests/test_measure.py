@@ -209,3 +209,11 @@ def test_offset_in_both_referrals():
     assert measure.offset_mg(2.28e-3, secant) == pytest.approx(39.4, abs=0.1)
     assert measure.offset_mg(2.28e-3, slope) == pytest.approx(40.4, abs=0.1)
     assert measure.offset_mg(-2.28e-3, slope) == pytest.approx(-measure.offset_mg(2.28e-3, slope))
+
+
+def test_plate_slope_and_sample_noise():
+    assert measure.plate_slope_f_per_g() == pytest.approx(125.3e-15, rel=2e-3)
+    assert measure.sample_noise_v(0.1e-3, 0.25, 0.3e-3) == pytest.approx(math.hypot(0.3e-3, 0.3e-3))
+    assert measure.sample_noise_v(0.1e-3, 0.5, 0.0) == pytest.approx(0.1e-3)
+    with pytest.raises(ValueError):
+        measure.sample_noise_v(0.1e-3, 0.0, 0.3e-3)

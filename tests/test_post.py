@@ -30,7 +30,7 @@ def test_quick_known_answers():
     values["vout_p5"] *= -2
     assert post.quick(values, 1.2)["transfer_err_pct"] == pytest.approx(-200)
     values = ideal_quick_values(1.2)
-    lsb = 1.2 * post.TRIM_UNIT / measure.feedback_cap(16)
+    lsb = 1.2 * measure.TRIM_UNIT / measure.feedback_cap(16)
     values["kick_p5"] = -0.2 * lsb
     values["kick_m5"] = 0.1 * lsb
     assert post.quick(values, 1.2)["kick_lsb"] == pytest.approx(0.2)
@@ -161,8 +161,15 @@ def test_trim_search_rejects_a_wrong_sequence():
         trim.search(values, 1.2)
 
 
-def test_fallback_sets_numerics_and_needs_its_lines():
-    deck = "t\n.options method=gear reltol=1e-4\n.control\n  tran 20n 18.75u\n.endc\n"
-    assert runs.OPTIONS.search(deck) and runs.TRAN.search(deck)
+def test_trim_carries_follow_the_seed():
+    picked = {trim.carry_for(seed) for seed in range(1, 17)}
+    assert picked == set(trim.CARRIES)
+    assert trim.carry_for(1) != trim.carry_for(2)
+    # a balance half a code past 63 sits between codes 63 and 64
+    assert trim.CARRIES["63/64"] == 63.5 and trim.CARRIES["31/32"] == 31.5 and trim.CARRIES["95/96"] == 95.5
+
+
+def test_repeat_needs_its_tran_line():
+    assert runs.TRAN.search("t\n.control\n  tran 50n 18.75u\n.endc\n")
     with pytest.raises(ValueError):
-        runs.run_with_fallback("t\n.control\ntran 20n 1u\n.endc\n", Path("/nonexistent"), "x")
+        runs.run_with_repeat("t\n.control\ntran 20n 1u\n.endc\n", Path("/nonexistent"), "x")

@@ -10,6 +10,9 @@ FAR_UM = 13.5
 UM_PER_G = 0.218 * 18.47e-9 * 9.80665 * 1e6     # spring compliance times m*g, 39.49 nm/G
 FULL_SCALE_G = 5.0
 
+# TRIM
+TRIM_UNIT = 2.544e-15
+
 # AMPLIFIER
 CA_NOMINAL = 2.40e-12
 CA_FIXED = 0.86
@@ -50,6 +53,12 @@ def zero_g_share():
 def plate_difference(accel_g):
     c1, c2 = plate_caps(accel_g)
     return c1 - c2
+
+
+def plate_slope_f_per_g():
+    """Slope of C1 - C2 at 0 G in farads per G."""
+    step = 1e-4
+    return (plate_difference(step) - plate_difference(-step)) / (2 * step)
 
 
 def zero_g_slope(vdd, gain_code, mim_ratio=1.0):
@@ -118,10 +127,15 @@ def noise_density_ug(p1_rms_at_g, beta, p2_rms_out, sens_v_per_g, clock_hz):
     """Input-referred electronic noise in uG/rtHz, all noise folded into 0 to fs/2.
 
     P1 noise sampled on C_DS reaches the output through (1/beta - 1); P2 output noise adds in power."""
+    total = sample_noise_v(p1_rms_at_g, beta, p2_rms_out)
+    return 1e6 * total / abs(sens_v_per_g) / math.sqrt(clock_hz / 2)
+
+
+def sample_noise_v(p1_rms_at_g, beta, p2_rms_out):
+    """Rms noise of one output sample, P1 and P2 parts in power."""
     if not 0 < beta <= 1:
         raise ValueError("beta must lie in (0, 1]")
-    total = math.hypot(p1_rms_at_g * (1 / beta - 1), p2_rms_out)
-    return 1e6 * total / abs(sens_v_per_g) / math.sqrt(clock_hz / 2)
+    return math.hypot(p1_rms_at_g * (1 / beta - 1), p2_rms_out)
 
 
 def offset_mg(vout_mean, sens_v_per_g):

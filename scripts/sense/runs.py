@@ -61,29 +61,22 @@ def run(deck_text, directory, name):
     return text
 
 
-# ngspice stops some runs with "timestep too small" at a clock edge, and where it does is chaotic: the same
-# deck under other numerics runs through. A run is repeated with each set of numerics in turn and fails only
-# when all of them stop. A larger step limit alone seldom helps, since the steps at an edge are far below it;
-# a 1 Tohm shunt from every node (rshunt, 1 pA at the supply) moves the trajectory further. Gear comes first:
-# trapezoidal runs without the shunt crawled for tens of minutes at the slow corner, and trapezoidal, which
-# is the cheapest when it runs, comes last, since a crawl ends only at the time-out.
-NUMERICS = [("gear", "20n", ""), ("gear", "20n", "rshunt=1e12"), ("gear", "5n", ""),
-            ("gear", "5n", "rshunt=1e12"), ("trap", "20n", "rshunt=1e12")]
-OPTIONS = re.compile(r"^\.options method=\w+ reltol=1e-4$", re.M)
-TRAN = re.compile(r"^(\s*tran) 20n ", re.M)
+# ngspice stops some runs with "timestep too small" just after a clock edge, and where it does is chaotic: the
+# same deck with any small change of numerics or circuit runs through, and the cause is not found (see the
+# design notes). A stopped run is repeated once with its step limit moved from 50 to 20 ns, and each bench
+# prints how many of its runs needed that.
+REPEAT_STEP = "20n"
+TRAN = re.compile(r"^(\s*tran) 50n ", re.M)
+repeated = []
 
 
-def run_with_fallback(deck_text, directory, name):
-    """run() under each set of numerics in turn until one finishes; the log of the first that does."""
-    if not OPTIONS.search(deck_text) or not TRAN.search(deck_text):
-        raise ValueError(f"{name}: deck lacks the options or tran line that the fallback sets")
-    failures = []
-    for attempt, (method, step, shunt) in enumerate(NUMERICS, 1):
-        deck = OPTIONS.sub(f".options method={method} reltol=1e-4 {shunt}".rstrip(), deck_text)
-        deck = TRAN.sub(lambda match: f"{match.group(1)} {step} ", deck)
-        try:
-            return run(deck, directory, f"{name}_{attempt}")
-        except RuntimeError as error:
-            failures.append(str(error))
-            print(f"{name}: attempt {attempt} stopped, {method} integration with {step} steps {shunt}".rstrip())
-    raise RuntimeError("; ".join(failures))
+def run_with_repeat(deck_text, directory, name):
+    """run(), and once more with the other step limit if the first run stops; the log of the one that finishes."""
+    if not TRAN.search(deck_text):
+        raise ValueError(f"{name}: deck lacks the tran line with the 50 ns step limit that a repeat changes")
+    try:
+        return run(deck_text, directory, name)
+    except RuntimeError as error:
+        print(f"{name}: stopped, repeated with a {REPEAT_STEP} step limit ({error})")
+        repeated.append(name)
+        return run(TRAN.sub(lambda match: f"{match.group(1)} {REPEAT_STEP} ", deck_text), directory, f"{name}_repeat")
