@@ -280,3 +280,11 @@ def test_gain_search_steps_towards_the_target():
 def test_gain_search_rejects_bad_input(measured, target):
     with pytest.raises(ValueError):
         measure.gain_search_step(measured, target)
+
+
+def test_plate_slope_and_sample_noise():
+    assert measure.plate_slope_f_per_g() == pytest.approx(125.3e-15, rel=2e-3)
+    assert measure.sample_noise_v(0.1e-3, 0.25, 0.3e-3) == pytest.approx(math.hypot(0.3e-3, 0.3e-3))
+    assert measure.sample_noise_v(0.1e-3, 0.5, 0.0) == pytest.approx(0.1e-3)
+    with pytest.raises(ValueError):
+        measure.sample_noise_v(0.1e-3, 0.0, 0.3e-3)
