@@ -27,7 +27,7 @@ foreach accel -5 5
   reset
 
   * From the core's DC level the second P2 lies within 0.03 % of the fourth.
-  tran 20n 12.45u
+  tran 50n 12.45u
   let vdiff = v(outp) - v(outn)
   meas tran vout find vdiff at=12.386u
   echo "vout_$labels[$index] = $&vout"

@@ -43,7 +43,7 @@ class Secant:
         body = START_LINE.sub(f".param cmctl_start={self.start_level(header):.6g}", body)
         deck = runs.compose(body, header, self.netlist)
         if deck not in self.done:
-            log = runs.run_with_fallback(deck, self.directory, name)
+            log = runs.run_with_repeat(deck, self.directory, name)
             values = measure.read_values(log, ["vout_m5", "vout_p5"])
             self.done[deck] = measure.sensitivity(values["vout_m5"], values["vout_p5"], vdd)
         return self.done[deck]
@@ -88,6 +88,7 @@ def main():
     print(f"computed_code = {computed}")
     print(f"code_difference = {abs(code - computed)}")
     print(f"search_runs = {len(searched)}")
+    print(f"repeated_decks = {len(runs.repeated)}")
 
 
 if __name__ == "__main__":
