@@ -29,5 +29,24 @@ signoff: build
 
 ci: test signoff
 
+# CROSSINGS
+# Each bench runs its corners in turn, since runs of one bench share a folder; two benches run at a time.
+CROSSING_CONFIG := signoff/crossings/crossings.toml
+CROSSING_CORNERS := slow_mim_bcs fast_low_supply fast_mim_wcs
+CROSSING_BENCHES := quick settle cm startup loop noise core_gain chain trim
+
+crossings: build
+	@rm -rf build/crossings
+	@$(MAKE) --no-print-directory -j2 $(addprefix crossing-,$(CROSSING_BENCHES))
+	@cat build/crossings/*.status
+	@! grep -q -v ' 0$$' build/crossings/*.status
+
+crossing-%:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CROSSING_CONFIG) $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; \
+	  echo "$* $$corner $$?" >> build/crossings/$*.status; \
+	done
+
 clean:
 	rm -rf build
