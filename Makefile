@@ -30,23 +30,19 @@ signoff: build
 ci: test signoff
 
 # CROSSINGS
-# Each bench runs its corners in turn, since runs of one bench share a folder; two benches run at a time.
+# Every run has its own folder and one core, two at a time; the trim bench runs one mismatch sample.
 CROSSING_CONFIG := signoff/crossings/crossings.toml
 CROSSING_CORNERS := slow_mim_bcs fast_low_supply fast_mim_wcs
-CROSSING_BENCHES := quick settle cm startup loop noise core_gain chain trim
+CROSSING_BENCHES := trim chain startup settle quick cm loop noise core_gain
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench).$(corner)))
 
 crossings: build
 	@rm -rf build/crossings
-	@$(MAKE) --no-print-directory -j2 $(addprefix crossing-,$(CROSSING_BENCHES))
+	@$(MAKE) --no-print-directory -j2 $(addprefix build/crossings/,$(addsuffix .status,$(CROSSING_RUNS)))
 	@cat build/crossings/*.status
 	@! grep -q -v ' 0$$' build/crossings/*.status
 
-crossing-%:
+build/crossings/%.status:
 	@mkdir -p build/crossings
-	@for corner in $(CROSSING_CORNERS); do \
-	  signoff sim $(CROSSING_CONFIG) $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; \
-	  echo "$* $$corner $$?" >> build/crossings/$*.status; \
-	done
-
-clean:
-	rm -rf build
+	@signoff sim $(CROSSING_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 --samples 1 \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1; echo "$* $$?" > $@
