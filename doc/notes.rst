@@ -63,6 +63,117 @@ The output margins are thin. The boosters' offset (about 3 mV sigma, estimated) 
 At typical and fast the cascode's Vds falls below the model's Vdsat at the negative full-scale peak (0.09 V
 against 0.132 V at ff, 85 C, 1.08 V), yet full scale and half scale agree within 0.014 % in transient.
 
+Core gain against output swing
+------------------------------
+
+The model takes the core's open-loop DC gain against differential output from the core_gain bench. It holds
+ota_core in its static P2 state with the bias cell, sets cmctl by the CMFB's DC law, and puts the differential
+output at a chosen share of full scale (0.268 Vdd) with a bench-only unity feedback that acts at DC alone. The
+gain is read at 1 Hz, far below the core's first pole, with the inputs at VCM. The output load plays no part
+at that frequency, so the P2 capacitor network is left out.
+
+Figures from ``signoff sim signoff/sense.toml core_gain`` at each corner, commit 10ee15b, schematic. The
+bench has no mismatch, and both signs of output agree to the digits shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Differential output
+     - tt, 1.2 V (dB)
+     - slow, 1.08 V (dB)
+     - fast, 1.32 V (dB)
+   * - 0
+     - 71.71
+     - 72.82
+     - 70.78
+   * - +-0.5 full scale
+     - 71.66
+     - 72.79
+     - 70.70
+   * - +-0.75 full scale
+     - 71.59
+     - 72.75
+     - 70.55
+   * - +-full scale (0.322, 0.289, 0.354 V)
+     - 71.29
+     - 72.65
+     - 69.98
+   * - +-1.1 full scale
+     - 70.92
+     - 72.52
+     - 69.35
+   * - +-1.25 full scale
+     - 69.55
+     - 71.92
+     - 67.39
+
+The bench also prints cmctl at zero output: 0.214, 0.301 and 0.132 V, which are the settled levels of the
+whole-circuit transients at the three corners.
+
+Gain trim
+---------
+
+The tester measures +-5 G at 27 C and 1.2 V and sets the gain code whose sensitivity lies nearest the design
+sensitivity, which is that of the typical corner at code 16. The chain bench does the same on each corner's
+process (its MOS, MIM and resistor corners, its mismatch and seed), then runs the corner's own supply and
+temperature at the code found and compares with the typical corner. Each run is two cycles at -5 and +5 G.
+The first code tried is the one that the plain decks compute, the array's relation places the next, and the
+search ends when two adjacent codes lie on either side of the target. At the three corners it needed two
+codes, and chain took 43, 85 and 79 s of CPU time at tt, slow and fast.
+
+Figures from ``signoff sim signoff/sense.toml chain`` at each corner, commit 10ee15b, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Computed code
+     - Codes searched (mV/V/G at 27 C, 1.2 V)
+     - Code found
+     - At the corner (mV/V/G)
+     - Against typical
+   * - tt
+     - 16
+     - 16: 52.909, 17: 52.438
+     - 16
+     - 52.909
+     - 0 %
+   * - slow
+     - 8
+     - 8: 53.160, 9: 52.651
+     - 8
+     - 53.178
+     - +0.51 %
+   * - fast
+     - 25
+     - 25: 52.775, 24: 53.218
+     - 25
+     - 52.752
+     - -0.30 %
+
+One code is 0.9 % of sensitivity. At slow, codes 8 and 9 lie 0.47 % and 0.49 % from the target, so a small
+change in the circuit can move the search to 9, which the gain-code row still allows.
+
+Computed gain code three and four codes off
+  The plain decks first took the code from the MIM ratio by the gain array's relation alone, which gave 6 at
+  slow and 28 at fast. In the first chain runs, made before the macro's supply decoupling was added, the
+  search found 9 and 24 (8 and 25 once the start below was fixed), and at 27 C and 1.2 V code 6 on the slow
+  process read 2.7 % above the target and code 28 on the fast process 3.1 % below it. The cause is the reference capacitor. C_R is on-chip MIM and the sensor is not, so at the MIM
+  corners the two charges on each summing node no longer cancel, and the nodes' common mode steps by
+  -29.8 mV (wcs) and +34.0 mV (bcs) in P2. The sensor's plates then see a rotor step larger or smaller than
+  Vdd by that much, and the differential output scales with it. benches/gain_code.spice now includes this
+  plate step, with the summing nodes' common-mode capacitance fitted to those two steps
+  (2.9 pF + 5.4 pF times the MIM ratio, close to the 2.7 pF of sensor, pad and wiring and 4.9 pF of MIM
+  on each node). It gives 8 and 25, which the search finds.
+
+Search runs that had not settled
+  The transients start cmctl on a line through its settled levels at the three corners. On the slow and fast
+  processes at 27 C and 1.2 V that line is about 40 mV off, the output common mode was still 34 mV (slow
+  process) and 45 mV (fast process) off at the end of the second P1, and the differential output moved by
+  0.18 % and 0.32 % between the second and the fourth cycle. The chain bench now starts each run from the cmctl level
+  of the core_gain deck at zero output under the same header, and the second and fourth cycles then agree
+  within 0.013 %.
+
 Benches
 -------
 
@@ -144,6 +255,12 @@ Stops just after the falling edge of P2
   deck once with a 20 ns limit and print the number of repeats as a figure, held by project rows of at most
   0 that stay open in signoff/pending. The plain decks that signoff runs itself cannot repeat.
 
+Startup deck at the slow corner
+  With the corner's gain code (8 in place of 6) the startup deck at the slow corner stopped with "timestep
+  too small" on the rise of P2, at 140.7 us without the macro's decoupling and at 46.9 us with it, under
+  the 20 ns step limit that the plain decks still use. A copy with a 50 ns limit ran through and settled in
+  10 cycles. As in the entry above, that says nothing about the cause. The row stays open at slow.
+
 Held operating point at the slow corner
   The loop and noise benches compare the DC-held operating point with the settled transient. At the slow
   corner G's common mode in P2 sits 26 mV below the output's in the transient: C_R is on-chip MIM at its
@@ -175,6 +292,8 @@ Noise at the fast corner
   The noise estimate is 22.7 uG/rtHz at typical and 20.7 at slow, but 26.9 at fast against 25. At 85 C with
   the MIM at bcs, beta falls to 0.225, the P1 noise sampled at G (103 uV) reaches the output 3.4 times over,
   and the P2 output noise rises to 383 uV. The bench refers the output noise with the nominal C_A; referred to
-  the fast corner's own gain, 6.9 % higher, the figure is 25.2, still over. The row is open. The P2 output
-  noise of the folded cascode's NMOS sinks is the first place to look, since their gm is about 2.5 times the
-  input pair's.
+  the fast corner's own gain, 6.9 % higher, the figure is 25.2, still over. The P2 output noise of the folded
+  cascode's NMOS sinks is the first place to look, since their gm is about 2.5 times the input pair's.
+  Those figures were taken at gain code 16. At the corner's own code (25 at fast, 8 at slow) beta is 0.243 at
+  fast, and ``signoff sim signoff/sense.toml noise`` on commit 10ee15b gives 22.7, 22.5 and 24.8 uG/rtHz at
+  typical, slow and fast. The row is met, with 0.9 % to spare at fast.
