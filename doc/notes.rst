@@ -256,9 +256,9 @@ Stops just after the falling edge of P2
   0 that stay open in signoff/pending. The plain decks that signoff runs itself cannot repeat.
 
 Startup deck at the slow corner
-  With the corner's gain code (8 in place of 6) the startup deck at the slow corner stopped with "timestep
-  too small" on the rise of P2, at 140.7 us without the macro's decoupling and at 46.9 us with it, under
-  the 20 ns step limit that the plain decks still use. A copy with a 50 ns limit ran through and settled in
+  At gain code 8, the corner's own, the startup deck at the slow corner stopped with "timestep too small" on
+  the rise of P2, at 140.7 us without the macro's decoupling and at 46.9 us with it, under the 20 ns step
+  limit that the plain decks still use. At code 16 it had run through in the whole CI run of b672a2a. A copy with a 50 ns limit ran through and settled in
   10 cycles. As in the entry above, that says nothing about the cause. The row stays open at slow.
 
 Held operating point at the slow corner
