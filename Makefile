@@ -30,7 +30,8 @@ signoff: build
 ci: test signoff
 
 # CROSSINGS
-# Every run has its own folder and one core, two at a time; the trim bench runs one mismatch sample.
+# Every run has its own folder and one core, two at a time. The benches run without mismatch, except trim,
+# which needs a sample's seed and so runs two samples.
 CROSSING_CONFIG := signoff/crossings/crossings.toml
 CROSSING_CORNERS := slow_mim_bcs fast_low_supply fast_mim_wcs
 CROSSING_BENCHES := trim chain startup settle quick cm loop noise core_gain
@@ -44,5 +45,6 @@ crossings: build
 
 build/crossings/%.status:
 	@mkdir -p build/crossings
-	@signoff sim $(CROSSING_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 --samples 1 \
+	@signoff sim $(CROSSING_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
+	  --samples $(if $(filter trim,$(basename $*)),2,0) \
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1; echo "$* $$?" > $@
