@@ -20,28 +20,35 @@ iprobe_n 0 outn dc 0 ac 0
 
 * DC CLOSURE
 * Bench-only holds close each output to its own G, SUM to VCM, and cmctl to a node that follows the CMFB's
-* DC law: a switch, open through the transient, in series with an inductor. The decks close the switches and
-* raise the inductors from 1 kH to 1 GH, noiseless and open above 100 Hz, for .op, .ac and .noise. With the
-* inductors in the transient, the fast corner stopped at its third clock edge. 1 fF on each hold node keeps it
-* from floating while its switch is open; without it the typical transient stopped at its first step.
+* DC law: a switch, open through the transient, in series with a level source and an inductor. The decks close
+* the switches, raise the inductors from 1 kH to 1 GH, noiseless and open above 100 Hz, and set each level
+* source to the offset that their own transient settled at in the phase under test, for .op, .ac and .noise.
+* Each source reads as the held node less its reference. With the inductors in the transient, the fast corner
+* stopped at its third clock edge. 1 fF on each hold node keeps it from floating while its switch is open;
+* without it the typical transient stopped at its first step.
 vhold hold 0 dc 0
 .model hold_switch sw vt=0.5 ron=1 roff=1e12
 shold_gp outp hold_gp hold 0 hold_switch
 chold_gp hold_gp 0 1f
-lhold_gp hold_gp gp 1k
+vlevel_gp level_gp hold_gp dc 0
+lhold_gp level_gp gp 1k
 shold_gn outn hold_gn hold 0 hold_switch
 chold_gn hold_gn 0 1f
-lhold_gn hold_gn gn 1k
+vlevel_gn level_gn hold_gn dc 0
+lhold_gn level_gn gn 1k
 shold_sp sump hold_sp hold 0 hold_switch
 chold_sp hold_sp 0 1f
-lhold_sp hold_sp vcm 1k
+vlevel_sp hold_sp level_sp dc 0
+lhold_sp level_sp vcm 1k
 shold_sn sumn hold_sn hold 0 hold_switch
 chold_sn hold_sn 0 1f
-lhold_sn hold_sn vcm 1k
+vlevel_sn hold_sn level_sn dc 0
+lhold_sn level_sn vcm 1k
 bcm_law cm_law 0 v = (v(outp) + v(outn))/2 - v(vcm) + v(vbcm)
 shold_cm cm_law hold_cm hold 0 hold_switch
 chold_cm hold_cm 0 1f
-lhold_cm hold_cm cmctl 1k
+vlevel_cm level_cm hold_cm dc 0
+lhold_cm level_cm cmctl 1k
 
 * START IN P1
 .param cmctl_start={0.2165 - 0.704*(vdd - 1.2)}

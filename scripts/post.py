@@ -52,53 +52,101 @@ def startup(values, vdd):
     return {"cycles": measure.startup_cycles(levels, VCM_SHARE * vdd)}
 
 
-def loop_margin(directory, phase, mode):
-    sign = -1 if mode == "dm" else 1
-    runs = {}
-    for injection in ("v", "i"):
-        text = (directory / f"loop_{phase}_{mode}_{injection}.txt").read_text()
-        runs[injection] = measure.read_wrdata(text, 6)
+def injection_margin(directory, stem, combine):
+    """Phase margin and unity-gain frequency at one break, from its voltage and its current injection.
+
+    combine turns a row's vectors into the drive-side voltage, the load-side voltage and the probe current."""
+    runs = {injection: measure.read_wrdata((directory / f"{stem}_{injection}.txt").read_text(), columns)
+            for injection, columns in (("v", combine.columns), ("i", combine.columns))}
     freqs = [row[0] for row in runs["v"]]
+    if freqs != [row[0] for row in runs["i"]]:
+        raise ValueError(f"{stem}: the two injections ran at different frequencies")
     tv, ti = [], []
     for (_, v), (_, i) in zip(runs["v"], runs["i"]):
-        xp, xn, yp, yn, ip, i_n = (v[k] for k in range(6))
-        tv.append(-(xp + sign * xn) / (yp + sign * yn))
-        probe = (i[4] + sign * i[5]) / 2
+        drive, load, _ = combine(v)
+        _, _, probe = combine(i)
+        tv.append(-drive / load)
         ti.append(-probe / (probe + 1))
     return measure.phase_margin(freqs, measure.middlebrook(tv, ti))
 
 
-def loop(values, vdd, directory):
+def mode_combine(mode):
+    sign = -1 if mode == "dm" else 1
+
+    def combine(vectors):
+        xp, xn, yp, yn, ip, i_n = vectors
+        return xp + sign * xn, yp + sign * yn, (ip + sign * i_n) / 2
+    combine.columns = 6
+    return combine
+
+
+def single_combine(vectors):
+    return tuple(vectors)
+
+
+single_combine.columns = 3
+
+LOOP_STATES = {"z": ("p1", "p2"), "p5": ("p2",), "m5": ("p2",)}
+LOOP_SUFFIX = {"z": "", "p5": "_p5", "m5": "_m5"}
+
+
+def loop_names(state):
+    """Values that the loop deck of a state prints: settled and held levels for each phase it runs."""
+    return [f"{node}_{kind}_{phase}" for node in ("cm", "g", "vout") for kind in ("op", "tran")
+            for phase in LOOP_STATES[state]]
+
+
+def loop(values, folders):
+    """Margins of every loop in every state that was run, and the worst of each kind."""
     figures = {}
-    for mode, name in (("dm", "pm_deg"), ("cm", "cm_pm_deg")):
-        margins = {phase: loop_margin(directory, phase, mode) for phase in ("p1", "p2")}
-        for phase, (margin, unity) in margins.items():
-            figures[f"{mode}_pm_{phase}"] = margin
-            figures[f"{mode}_ugf_mhz_{phase}"] = unity / 1e6
-        figures[name] = min(margin for margin, _ in margins.values())
-    figures["op_shift_mv"] = op_shift_mv(values)
+    worst = {"pm_deg": [], "cm_pm_deg": [], "booster_pm_deg": []}
+    for state, phases in LOOP_STATES.items():
+        suffix = LOOP_SUFFIX[state]
+        for phase in phases:
+            breaks = [("dm", f"loop_{phase}_dm", mode_combine("dm"), "pm_deg"),
+                      ("cm", f"loop_{phase}_cm", mode_combine("cm"), "cm_pm_deg"),
+                      ("booster_n", f"loop_{phase}_bn", single_combine, "booster_pm_deg"),
+                      ("booster_p", f"loop_{phase}_bp", single_combine, "booster_pm_deg")]
+            for label, stem, combine, name in breaks:
+                margin, unity = injection_margin(folders[state], stem, combine)
+                figures[f"{label}_pm_{phase}{suffix}"] = margin
+                figures[f"{label}_ugf_mhz_{phase}{suffix}"] = unity / 1e6
+                worst[name].append(margin)
+    for name, margins in worst.items():
+        figures[name] = min(margins)
+    figures["op_shift_mv"] = max(op_shift_mv(values[state], LOOP_STATES[state]) for state in LOOP_STATES)
+    figures["vout_shift_mv"] = 1000 * max(abs(values[state][f"vout_op_{phase}"] - values[state][f"vout_tran_{phase}"])
+                                          for state in LOOP_STATES for phase in LOOP_STATES[state])
     return figures
 
 
-def op_shift_mv(values):
+def op_shift_mv(values, phases=("p1", "p2")):
     """Largest distance of the held operating point's output CM and G from the settled transient."""
-    shifts = [values[f"{node}_op_{phase}"] - values[f"{node}_tran_{phase}"] for node in ("cm", "g") for phase in ("p1", "p2")]
+    shifts = [values[f"{node}_op_{phase}"] - values[f"{node}_tran_{phase}"] for node in ("cm", "g") for phase in phases]
     return 1000 * abs(measure.worst(shifts))
 
 
-def noise(values, vdd):
-    return {
-        "density_ug": measure.noise_density_ug(
-            values["p1_rms_at_g"], values["beta_p2"], values["p2_rms_out"], small_signal_gain(vdd), CLOCK_HZ),
-        "beta": values["beta_p2"],
+NOISE_PARTS = 8
+
+
+def noise(values, vdd, directory):
+    code, mim = corner_code(values), values["corner_mim"]
+    slope = measure.zero_g_slope(vdd, code, mim)
+    beta = values["beta_p2"]
+    figures = {
+        "density_ug": measure.noise_density_ug(values["p1_rms_at_g"], beta, values["p2_rms_out"], slope, CLOCK_HZ),
+        "gain_code": code,
+        "beta": beta,
         "op_shift_mv": op_shift_mv(values),
     }
-
-
-def small_signal_gain(vdd, gain_code=16):
-    """Output volts per G at 0 G."""
-    step = 0.01
-    return (measure.ideal_vout(step, vdd, gain_code) - measure.ideal_vout(-step, vdd, gain_code)) / (2 * step)
+    parts = {}
+    for phase, total in (("p1", values["p1_rms_at_g"]), ("p2", values["p2_rms_out"])):
+        vectors = measure.read_noise_summary((directory / f"noise_{phase}.raw").read_text())
+        parts[phase] = measure.device_noise(vectors, total)
+    densities = measure.noise_parts_ug(parts["p1"], beta, parts["p2"], slope, CLOCK_HZ)
+    for device, density in sorted(densities.items(), key=lambda item: -item[1])[:NOISE_PARTS]:
+        figures[f"part_{device.replace('.', '_')}_ug"] = density
+    return figures
 
 
 OPERATING_POINT = [f"{node}_{kind}_{phase}" for node in ("cm", "g") for kind in ("op", "tran") for phase in ("p1", "p2")]
@@ -108,13 +156,12 @@ BENCHES = {
     "cm": (common_mode, [f"cm_{phase}_{label}" for phase in ("p1", "p2") for label in ACCELS]),
     "power": (power, ["supply_current", "supply_voltage"]),
     "settle": (settle, [f"{kind}_{label}" for kind in ("vend", "vfinal") for label in ("m5", "p5")]),
-    "loop": (loop, OPERATING_POINT),
-    "noise": (noise, OPERATING_POINT + ["p1_rms_at_g", "p2_rms_out", "beta_p2"]),
+    "noise": (noise, OPERATING_POINT + ["p1_rms_at_g", "p2_rms_out", "beta_p2", "corner_code", "corner_mim"]),
     "startup": (startup, [f"cm_c{cycle}" for cycle in range(STARTUP_CYCLES)]),
 }
 
 
-NEEDS_FILES = (loop,)
+NEEDS_FILES = (noise,)
 
 
 def main(argv):

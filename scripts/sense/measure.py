@@ -124,6 +124,17 @@ def noise_density_ug(p1_rms_at_g, beta, p2_rms_out, sens_v_per_g, clock_hz):
     return 1e6 * total / abs(sens_v_per_g) / math.sqrt(clock_hz / 2)
 
 
+def noise_parts_ug(p1_at_g, beta, p2_out, sens_v_per_g, clock_hz):
+    """Each device's share of noise_density_ug, from its noise power at G in P1 and at the output in P2.
+
+    The shares add in power to the whole density."""
+    if not 0 < beta <= 1:
+        raise ValueError("beta must lie in (0, 1]")
+    scale = 1e6 / abs(sens_v_per_g) / math.sqrt(clock_hz / 2)
+    return {device: scale * math.sqrt(p1_at_g.get(device, 0) * (1 / beta - 1) ** 2 + p2_out.get(device, 0))
+            for device in set(p1_at_g) | set(p2_out)}
+
+
 def offset_mg(vout_mean, sens_v_per_g):
     return 1000 * vout_mean / sens_v_per_g
 
@@ -226,3 +237,58 @@ def mean_offset_mg(vouts, sens_v_per_g):
 
 def rounded_mean(first, second):
     return (first + second + 1) >> 1
+
+
+# NOISE SUMMARIES
+def read_noise_summary(text):
+    """Vectors of an ASCII raw file of ngspice's integrated noise, one point each."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        stop = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError("not an ASCII raw file") from None
+    if points != 1:
+        raise ValueError(f"{points} points, expected one")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", line.split()[1]) for line in lines[start:stop]]
+    fields = " ".join(lines[stop + 1:]).split()
+    if len(names) != count or len(fields) != count + 1 or fields[0] != "0":
+        raise ValueError(f"{len(names)} names and {len(fields) - 1} values for {count} vectors")
+    return dict(zip(names, (float(field) for field in fields[1:])))
+
+
+def device_label(name):
+    """An instance path from ngspice's noise name: n.xcore.xota.xinp.nsg13_lv_pmos reads xcore.xota.xinp."""
+    segments = name.split(".")
+    if len(segments) > 1 and len(segments[0]) == 1:
+        kind = segments.pop(0)
+        if kind == "n" and len(segments) > 1 and segments[-1].startswith("n"):
+            segments.pop()      # the compiled model inside a PDK subcircuit
+    return ".".join(segments)
+
+
+def device_noise(vectors, total):
+    """Output noise power of each device, summed over its own sources; the sum must give the total."""
+    prefix = "onoise_total_"
+    if "onoise_total" not in vectors:
+        raise ValueError("no onoise_total in the noise summary")
+    if not math.isclose(vectors["onoise_total"], total, rel_tol=1e-4):
+        raise ValueError("noise summary's total differs from the printed one")
+    names = sorted(name[len(prefix):] for name in vectors if name.startswith(prefix))
+    # a device's own entry heads its sources; compiled models fill it with one of them, so it is not used
+    heads = {name for name, following in zip(names, names[1:]) if following.startswith(name + "_")}
+    powers = {}
+    for name in names:
+        if name in heads:
+            continue
+        device = name
+        while "_" in device and device not in heads:
+            device = device.rsplit("_", 1)[0]
+        device = device if device in heads else name
+        label = device_label(device)
+        powers[label] = powers.get(label, 0) + vectors[prefix + name] ** 2
+    if not powers or not math.isclose(math.sqrt(sum(powers.values())), total, rel_tol=0.01):
+        raise ValueError("device noise does not add up to the total")
+    return powers
