@@ -209,3 +209,81 @@ def test_offset_in_both_referrals():
     assert measure.offset_mg(2.28e-3, secant) == pytest.approx(39.4, abs=0.1)
     assert measure.offset_mg(2.28e-3, slope) == pytest.approx(40.4, abs=0.1)
     assert measure.offset_mg(-2.28e-3, slope) == pytest.approx(-measure.offset_mg(2.28e-3, slope))
+
+
+def noise_summary(entries):
+    """An ASCII raw file of ngspice's integrated noise holding the given vectors."""
+    lines = ["Title: noise", "Plotname: Integrated Noise", "Flags: real",
+             f"No. Variables: {len(entries)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\tv({name})\tvoltage" for k, name in enumerate(entries)]
+    values = list(entries.values())
+    lines += ["Values:", f" 0\t{values[0]:.15e}"] + [f"\t{value:.15e}" for value in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
+SOURCES = {
+    # a compiled MOS: its head entry repeats one source and must not count
+    "onoise_total_n.xcore.xota.xinp.nsg13_lv_pmos": 4e-6,
+    "onoise_total_n.xcore.xota.xinp.nsg13_lv_pmos_idid": 4e-6,
+    "onoise_total_n.xcore.xota.xinp.nsg13_lv_pmos_igs": 3e-6,
+    # plain resistors, at the top and inside a cell, and a switch with a single entry
+    "onoise_total_rsupply": 12e-6,
+    "onoise_total_rsupply_thermal": 12e-6,
+    "onoise_total_rsupply_1overf": 0.0,
+    "onoise_total_r.xfront.rwire_sp": 2e-6,
+    "onoise_total_r.xfront.rwire_sp_thermal": 2e-6,
+    "onoise_total_shold_gp": 1e-6,
+}
+HEADS = ("onoise_total_n.xcore.xota.xinp.nsg13_lv_pmos", "onoise_total_rsupply", "onoise_total_r.xfront.rwire_sp")
+
+
+def summary_with_total(sources):
+    total = math.sqrt(sum(value ** 2 for name, value in sources.items() if name not in HEADS))
+    return {"onoise_total": total, "inoise_total": 1.0, **sources}, total
+
+
+def test_device_noise_sums_each_device_sources():
+    entries, total = summary_with_total(SOURCES)
+    vectors = measure.read_noise_summary(noise_summary(entries))
+    assert vectors["onoise_total_rsupply_thermal"] == pytest.approx(12e-6)
+    powers = measure.device_noise(vectors, total)
+    assert powers == pytest.approx({"xcore.xota.xinp": 25e-12, "rsupply": 144e-12, "xfront.rwire_sp": 4e-12,
+                                    "shold_gp": 1e-12})
+    with pytest.raises(ValueError):
+        measure.device_noise(vectors, 2 * total)
+
+
+def test_noise_summary_fails_on_garbled_input():
+    entries, total = summary_with_total(SOURCES)
+    text = noise_summary(entries)
+    with pytest.raises(ValueError):
+        measure.read_noise_summary(text.replace("No. Variables: 11", "No. Variables: 12"))
+    with pytest.raises(ValueError):
+        measure.read_noise_summary(text.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(ValueError):
+        measure.read_noise_summary(text.replace("2.000000000000000e-06", "2.0e-0x"))
+    with pytest.raises(ValueError):
+        measure.read_noise_summary("onoise_total = 1\n")
+    del entries["onoise_total_rsupply_thermal"]
+    with pytest.raises(ValueError):
+        measure.device_noise(measure.read_noise_summary(noise_summary(entries)), total)
+
+
+def test_noise_parts_add_up_to_the_density():
+    sens = 0.0642
+    p1 = {"a": (20e-6) ** 2, "b": (10e-6) ** 2}
+    p2 = {"b": (300e-6) ** 2, "c": (100e-6) ** 2}
+    parts = measure.noise_parts_ug(p1, 0.25, p2, sens, 160e3)
+    whole = measure.noise_density_ug(math.sqrt(sum(p1.values())), 0.25, math.sqrt(sum(p2.values())), sens, 160e3)
+    assert math.sqrt(sum(value ** 2 for value in parts.values())) == pytest.approx(whole)
+    # P1 noise at G counts three times over at beta = 0.25
+    assert parts["a"] == pytest.approx(1e6 * 60e-6 / sens / math.sqrt(80e3))
+    assert parts["c"] == pytest.approx(1e6 * 100e-6 / sens / math.sqrt(80e3))
+    with pytest.raises(ValueError):
+        measure.noise_parts_ug(p1, 0, p2, sens, 160e3)
+
+
+def test_device_label():
+    assert measure.device_label("n.xcore.xota.xinp.nsg13_lv_pmos") == "xcore.xota.xinp"
+    assert measure.device_label("r.xfront.rwire_sp") == "xfront.rwire_sp"
+    assert measure.device_label("rsupply") == "rsupply"

@@ -56,43 +56,100 @@ def test_power_and_cm():
     assert post.common_mode(levels, 1.2)["error_mv"] == pytest.approx(30)
 
 
-def write_loop(directory, phase, mode, loop_gain):
-    """wrdata files of an ideal loop: the voltage injection returns -T, the current return is huge."""
-    sign = -1 if mode == "dm" else 1
+def injection_rows(f, t, injection, sign=None):
+    """Vectors of an ideal break: the voltage injection returns -T, the current return is huge."""
+    if injection == "v":
+        y = 1 / (1 + t)
+        x = y - 1
+        return [x, y, 0] if sign is None else [x, sign * x, y, sign * y, 0, 0]
+    probe = -(1 - 1e-9)
+    return [0, 0, probe] if sign is None else [0, 0, 0, 0, probe, sign * probe]
+
+
+def write_break(directory, stem, loop_gain, sign=None):
+    directory.mkdir(parents=True, exist_ok=True)
     for injection in ("v", "i"):
         rows = []
         for f, t in loop_gain:
-            if injection == "v":
-                y = 1 / (1 + t)
-                x = y - 1
-                vectors = [x, sign * x, y, sign * y, 0, 0]
-            else:
-                probe = -(1 - 1e-9)
-                vectors = [0, 0, 0, 0, probe, sign * probe]
             fields = []
-            for v in vectors:
+            for v in injection_rows(f, t, injection, sign):
                 v = complex(v)
                 fields += [f"{f:.9e}", f"{v.real:.9e}", f"{v.imag:.9e}"]
             rows.append(" ".join(fields))
-        (directory / f"loop_{phase}_{mode}_{injection}.txt").write_text("\n".join(rows) + "\n")
+        (directory / f"{stem}_{injection}.txt").write_text("\n".join(rows) + "\n")
 
 
-def test_loop_figures_pick_the_lower_margin(tmp_path):
-    freqs = [10 ** (2 + k / 40) for k in range(281)]
-    fast = [(f, 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e6))) for f in freqs]
-    slow = [(f, 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 3e6))) for f in freqs]
-    write_loop(tmp_path, "p1", "dm", fast)
-    write_loop(tmp_path, "p2", "dm", slow)
-    write_loop(tmp_path, "p1", "cm", slow)
-    write_loop(tmp_path, "p2", "cm", fast)
-    values = {name: 0.4 for name in post.OPERATING_POINT}
-    values["g_op_p2"] = 0.415
-    figures = post.loop(values, 1.2, tmp_path)
-    assert figures["pm_deg"] == pytest.approx(figures["dm_pm_p1"])
-    assert figures["cm_pm_deg"] == pytest.approx(figures["cm_pm_p2"])
-    assert figures["dm_pm_p1"] < figures["dm_pm_p2"]
-    assert 50 < figures["pm_deg"] < 54
-    assert figures["op_shift_mv"] == pytest.approx(15)
+FREQS = [10 ** (2 + k / 40) for k in range(281)]
+WIDE = [(f, 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e6))) for f in FREQS]      # about 52 degrees
+NARROW = [(f, 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 3e6))) for f in FREQS]    # about 72.4 degrees
+
+
+def write_states(root, worse):
+    """Every break of every state on the narrow loop, except the ones named in worse, which get the wide one."""
+    folders = {}
+    for state, phases in post.LOOP_STATES.items():
+        folders[state] = root / state
+        for phase in phases:
+            for kind, sign in (("dm", -1), ("cm", 1), ("bn", None), ("bp", None)):
+                gain = WIDE if (state, phase, kind) in worse else NARROW
+                write_break(folders[state], f"loop_{phase}_{kind}", gain, sign)
+    return folders
+
+
+def held_values(shift=None):
+    values = {state: {name: 0.4 for name in post.loop_names(state)} for state in post.LOOP_STATES}
+    if shift:
+        state, name, value = shift
+        values[state][name] = value
+    return values
+
+
+@pytest.mark.parametrize("worse, name, picked", [
+    ({("z", "p1", "dm")}, "pm_deg", "dm_pm_p1"),
+    ({("p5", "p2", "dm")}, "pm_deg", "dm_pm_p2_p5"),
+    ({("z", "p2", "cm")}, "cm_pm_deg", "cm_pm_p2"),
+    ({("m5", "p2", "cm")}, "cm_pm_deg", "cm_pm_p2_m5"),
+    ({("z", "p1", "bn")}, "booster_pm_deg", "booster_n_pm_p1"),
+    ({("m5", "p2", "bp")}, "booster_pm_deg", "booster_p_pm_p2_m5"),
+])
+def test_loop_figures_pick_the_lowest_margin(tmp_path, worse, name, picked):
+    figures = post.loop(held_values(), write_states(tmp_path, worse))
+    assert figures[name] == pytest.approx(figures[picked])
+    assert 50 < figures[name] < 54
+    others = [key for key in ("pm_deg", "cm_pm_deg", "booster_pm_deg") if key != name]
+    assert all(71 < figures[key] < 74 for key in others)
+
+
+def test_loop_booster_sign_and_files(tmp_path):
+    folders = write_states(tmp_path, set())
+    # a booster whose loop is positive feedback at low frequency fails
+    write_break(folders["z"], "loop_p2_bn", [(f, -t) for f, t in NARROW])
+    with pytest.raises(ValueError):
+        post.loop(held_values(), folders)
+    folders = write_states(tmp_path / "again", set())
+    (folders["p5"] / "loop_p2_bp_i.txt").unlink()
+    with pytest.raises(OSError):
+        post.loop(held_values(), folders)
+
+
+@pytest.mark.parametrize("shift, expected", [
+    (("z", "g_op_p2", 0.415), 15),
+    (("p5", "cm_tran_p2", 0.392), 8),
+    (("m5", "g_op_p2", 0.37), 30),
+])
+def test_loop_op_shift_is_the_largest_in_any_state(tmp_path, shift, expected):
+    folders = write_states(tmp_path, set())
+    values = held_values(shift)
+    assert post.loop(values, folders)["op_shift_mv"] == pytest.approx(expected)
+    # a smaller shift in another state does not hide it, in either order
+    other = "m5" if shift[0] != "m5" else "z"
+    values[other][f"cm_op_p2"] = 0.4 + 0.5e-3
+    assert post.loop(values, folders)["op_shift_mv"] == pytest.approx(expected)
+
+
+def test_loop_names_per_state():
+    assert "cm_op_p1" in post.loop_names("z") and "vout_tran_p2" in post.loop_names("z")
+    assert "cm_op_p1" not in post.loop_names("p5") and "g_tran_p2" in post.loop_names("m5")
 
 
 def test_main_fails_on_missing_or_garbled_log(tmp_path):

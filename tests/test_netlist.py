@@ -1,0 +1,60 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from sense import netlist  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def elements(text):
+    return {line.split()[0]: line.split() for line in netlist.logical_lines(text)
+            if line.strip() and not line.startswith(("*", "."))}
+
+
+def test_break_in_the_schematic():
+    text = netlist.break_net((CASES / "booster_schematic.spice").read_text(), "gcn", "drive_n", "load_n")
+    assert text.startswith(".global drive_n load_n\n")
+    parts = elements(text)
+    assert parts["xban"][1:5] == ["drive_n", "foldn", "bsn", "vdd"]
+    assert parts["xbmn"][1:5] == ["drive_n", "bdn", "vss", "vss"]
+    assert parts["xcasn"][1:5] == ["outn", "load_n", "foldn", "vss"]
+    assert "gcn" not in text.split(".subckt ota_core")[0].replace("on gcn", "")
+    assert parts["xsinkn"][1:5] == ["foldn", "vbn", "vss", "vss"]
+
+
+def test_break_in_a_flat_extracted_core():
+    text = netlist.break_net((CASES / "booster_flat.spice").read_text(), "gcn", "drive_n", "load_n")
+    parts = elements(text)
+    assert parts["X3"][1:5] == ["xota_bsn", "xota_foldn", "drive_n", "vdd"]
+    assert parts["X6"][1:5] == ["vss", "xota_bdn", "drive_n", "vss"]
+    assert parts["X1"][1:5] == ["outn", "load_n", "xota_foldn", "vss"]
+    assert parts["C0"][1:3] == ["load_n", "vss"] and parts["C1"][1:3] == ["load_n", "outn"]
+    assert "as=1.7p" in parts["X0"] and "xota_gcn" not in text
+
+
+@pytest.mark.parametrize("text, net", [
+    ((CASES / "booster_schematic.spice").read_text(), "gcx"),                              # no such net
+    ((CASES / "booster_schematic.spice").read_text().replace("xbdn bdn", "xbdn xcore_gcn"), "gcn"),  # two nets
+    ((CASES / "booster_schematic.spice").read_text().replace("vdd vss\n", "vdd vss gcn\n", 1), "gcn"),  # a port
+    ((CASES / "booster_flat.spice").read_text().replace("X3 xota_bsn xota_foldn xota_gcn", "X3 xota_bsn xota_foldn xota_bsn")
+     .replace("X6 vss xota_bdn xota_gcn", "X6 vss xota_bdn vss"), "gcn"),               # nothing drives it
+    ((CASES / "booster_flat.spice").read_text().replace("C0 xota_gcn", "Q0 xota_gcn"), "gcn"),  # unknown element
+])
+def test_break_fails_where_it_cannot_tell(text, net):
+    with pytest.raises(ValueError):
+        netlist.break_net(text, net, "drive_n", "load_n")
+
+
+def test_loop_bench_states_need_their_lines():
+    import loop
+    template = (ROOT / "benches" / "loop.spice").read_text()
+    deck = loop.state_deck(template, 5, "set phases = ( 2 )")
+    assert ".param accel=5 imbalance=0 trim=64 swap=0" in deck and "set phases = ( 2 )" in deck
+    with pytest.raises(ValueError):
+        loop.state_deck(template.replace(loop.PARAMS, ".param accel=0 imbalance=0"), 5, "set phases = ( 2 )")
+    with pytest.raises(ValueError):
+        loop.state_deck(template.replace(loop.PHASES, ""), 5, "set phases = ( 2 )")
