@@ -41,9 +41,9 @@ First round
    * - Typical corner: the G switch's kT/C on a 1 pF C_DS reached the output through (1/beta - 1) = 3.4,
        for an estimate of 23.6 to 26.3 uG/rtHz against 25.
      - serious
-     - C_DS = 4 pF per side, beta about 0.27.
-     - ``noise`` bench; its log prints the P1 and P2 parts and beta, and a per-device breakdown is not
-       built yet.
+     - C_DS = 4 pF per side, beta about 0.27. It was raised to 6 pF later, when the fast corner missed
+       the row (design notes).
+     - ``noise`` bench, which prints the P1 and P2 parts, beta and the largest device contributions.
    * - Slow corner: a unit of 2.78 fF is 22.2 mG, and a truncated mean left up to 1.5 LSB, so the items
        summed to 41.8 mG.
      - serious for silicon

@@ -128,11 +128,28 @@ Trapezoidal runs that crawl
   passes signoff's default 30. In the whole CI run with this order (commit b672a2a), 9 of the 54 command-bench
   decks stopped under the first set and every one ran through under a later set, one of them under the fourth.
 
-Held operating point at the slow corner
-  The loop and noise benches compare the DC-held operating point with the settled transient. At the slow
-  corner G's common mode in P2 sits 26 mV below the output's in the transient: C_R is on-chip MIM at its
-  +10 % corner while the sensor is not, so the two charges no longer cancel. The DC hold ties G to OUT and
-  cannot show this, so both benches miss their 10 mV check there. It is open.
+Held operating point at the MIM corners
+  The loop and noise benches compare the DC-held operating point with the settled transient. In P2, G's
+  common mode sits 27 mV below the output's at the slow corner and 36 mV above it at the fast corner: C_R is
+  on-chip MIM at its corner while the sensor is not, so the two charges no longer cancel. Holds that tied G
+  to OUT and SUM to VCM could not show this, and both benches missed their 10 mV check by 26.6 mV at slow and
+  34.6 mV at fast in the CI run of b672a2a. Each hold now has a level source in series, which the deck sets
+  to the offset that its own transient settled at in the phase under test: G less OUT, SUM less VCM, and
+  cmctl less the CMFB's DC law. The held point then lies within 0.26 mV of the settled one in both benches at
+  tt, slow and fast, and within 1 nV in differential output at +5 and -5 G (signoff sim, schematic).
+
+Small figures read as a missing unit prefix
+  signoff took the noise bench's 0.196 mV at fast, 50 times below the row's 10 mV, for a figure printed
+  without its prefix, and judged the row not measured. The loop and noise benches list op_shift_mv in
+  as_printed.
+
+Gain boosters broken in a netlist copy
+  A plain deck cannot split a net inside a cell, and the booster loops must not be broken by an element in
+  the cell. The loop bench is therefore a command bench. It copies the cells' netlist, moves the drains and
+  sources on each NMOS cascode gate net (gcn, gcp, or xota_gcn in a flat extracted core) onto a drive node
+  and every other pin of that net onto a load node, declares both global, and joins them again through the
+  deck's probe sources. The copy fails when the net is missing, ambiguous, a port, or has no MOS drain or
+  source on it.
 
 Comparator
 ----------
@@ -156,9 +173,15 @@ Noise
 -----
 
 Noise at the fast corner
-  The noise estimate is 22.7 uG/rtHz at typical and 20.7 at slow, but 26.9 at fast against 25. At 85 C with
-  the MIM at bcs, beta falls to 0.225, the P1 noise sampled at G (103 uV) reaches the output 3.4 times over,
-  and the P2 output noise rises to 383 uV. The bench refers the output noise with the nominal C_A; referred to
-  the fast corner's own gain, 6.9 % higher, the figure is 25.2, still over. The row is open. The P2 output
-  noise of the folded cascode's NMOS sinks is the first place to look, since their gm is about 2.5 times the
-  input pair's.
+  With C_DS at 4 pF the estimate was 22.7 uG/rtHz at typical and 20.7 at slow, but 26.9 at fast against 25,
+  in the CI run of b672a2a, which ran every corner at gain code 16. At 85 C with the MIM at bcs, beta fell to
+  0.225 and the P1 noise sampled at G (103 uV) reached the output 3.4 times over. At the fast corner's own
+  gain code (28) and referred with its own slope at 0 G it read 24.1. The device breakdown of that run
+  showed about 40 % of the noise power at fast to be shot noise of gate and junction leakage (the model's
+  igig, igd, igs and ibd parts), most of it from the input pair's gates and the G switches' drains into G. A
+  current into G reaches the output through C_DS and C_A as noise that falls as 1/f², so .noise counts it
+  from 100 Hz up, although the reset clears G every cycle. Its weight falls as C_DS grows, which also lowers
+  the noise sampled at G in P1 and raises beta. C_DS is now 6 pF per side (8 pF gave 20.0 at fast in a trial
+  run). The estimate is now 20.7 at typical, 21.1 at slow and 21.4 at fast, with beta 0.249, 0.236 and 0.262
+  (signoff sim noise, schematic). The input pair and the PMOS loads each give about 8 uG/rtHz of it, and the
+  NMOS sinks about 5.5.

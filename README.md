@@ -22,7 +22,7 @@ Each 6.25 us cycle resets the amplifier in P1 and transfers the sensor's charge 
 differential output at the end of P2 is Vdd·(C1 − C2)/C_A: ratiometric to the supply.
 
 The technique that sets the design apart is correlated double sampling at the amplifier's input. In P1 each
-OTA input G is shorted to its own output, so the OTA's offset and flicker noise are stored on the 4 pF
+OTA input G is shorted to its own output, so the OTA's offset and flicker noise are stored on the 6 pF
 capacitor C_DS between G and the summing node. In P2 they cancel, and the summing node sits at exactly the
 level it was reset to. A reference capacitor C_R, driven in antiphase to the rotor, removes the sensor's
 common charge, and the offset trim runs two binary searches with the comparator's inputs exchanged in the
