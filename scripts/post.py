@@ -52,12 +52,12 @@ def startup(values, vdd):
     return {"cycles": measure.startup_cycles(levels, VCM_SHARE * vdd)}
 
 
-def injection_margin(directory, stem, combine):
+def injection_margin(directory, stem, columns, combine):
     """Phase margin and unity-gain frequency at one break, from its voltage and its current injection.
 
     combine turns a row's vectors into the drive-side voltage, the load-side voltage and the probe current."""
     runs = {injection: measure.read_wrdata((directory / f"{stem}_{injection}.txt").read_text(), columns)
-            for injection, columns in (("v", combine.columns), ("i", combine.columns))}
+            for injection in ("v", "i")}
     freqs = [row[0] for row in runs["v"]]
     if freqs != [row[0] for row in runs["i"]]:
         raise ValueError(f"{stem}: the two injections ran at different frequencies")
@@ -71,21 +71,21 @@ def injection_margin(directory, stem, combine):
 
 
 def mode_combine(mode):
+    """Differential or common-mode sums of the two sides' vectors."""
     sign = -1 if mode == "dm" else 1
 
     def combine(vectors):
         xp, xn, yp, yn, ip, i_n = vectors
         return xp + sign * xn, yp + sign * yn, (ip + sign * i_n) / 2
-    combine.columns = 6
     return combine
 
 
-def single_combine(vectors):
-    return tuple(vectors)
-
-
-single_combine.columns = 3
-
+BREAKS = [   # label, file stem, columns, combine, worst figure
+    ("dm", "dm", 6, mode_combine("dm"), "pm_deg"),
+    ("cm", "cm", 6, mode_combine("cm"), "cm_pm_deg"),
+    ("booster_n", "bn", 3, tuple, "booster_pm_deg"),
+    ("booster_p", "bp", 3, tuple, "booster_pm_deg"),
+]
 LOOP_STATES = {"z": ("p1", "p2"), "p5": ("p2",), "m5": ("p2",)}
 LOOP_SUFFIX = {"z": "", "p5": "_p5", "m5": "_m5"}
 
@@ -101,16 +101,11 @@ def loop(values, folders):
     figures = {}
     worst = {"pm_deg": [], "cm_pm_deg": [], "booster_pm_deg": []}
     for state, phases in LOOP_STATES.items():
-        suffix = LOOP_SUFFIX[state]
         for phase in phases:
-            breaks = [("dm", f"loop_{phase}_dm", mode_combine("dm"), "pm_deg"),
-                      ("cm", f"loop_{phase}_cm", mode_combine("cm"), "cm_pm_deg"),
-                      ("booster_n", f"loop_{phase}_bn", single_combine, "booster_pm_deg"),
-                      ("booster_p", f"loop_{phase}_bp", single_combine, "booster_pm_deg")]
-            for label, stem, combine, name in breaks:
-                margin, unity = injection_margin(folders[state], stem, combine)
-                figures[f"{label}_pm_{phase}{suffix}"] = margin
-                figures[f"{label}_ugf_mhz_{phase}{suffix}"] = unity / 1e6
+            for label, stem, columns, combine, name in BREAKS:
+                margin, unity = injection_margin(folders[state], f"loop_{phase}_{stem}", columns, combine)
+                figures[f"{label}_pm_{phase}{LOOP_SUFFIX[state]}"] = margin
+                figures[f"{label}_ugf_mhz_{phase}{LOOP_SUFFIX[state]}"] = unity / 1e6
                 worst[name].append(margin)
     for name, margins in worst.items():
         figures[name] = min(margins)

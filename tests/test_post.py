@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -223,3 +224,51 @@ def test_fallback_sets_numerics_and_needs_its_lines():
     assert runs.OPTIONS.search(deck) and runs.TRAN.search(deck)
     with pytest.raises(ValueError):
         runs.run_with_fallback("t\n.control\ntran 20n 1u\n.endc\n", Path("/nonexistent"), "x")
+
+
+def noise_raw(entries):
+    lines = ["Title: noise", "Plotname: Integrated Noise", f"No. Variables: {len(entries)}", "No. Points: 1",
+             "Variables:"] + [f"\t{k}\tv({name})\tvoltage" for k, name in enumerate(entries)]
+    values = list(entries.values())
+    return "\n".join(lines + ["Values:", f" 0\t{values[0]:.15e}"] + [f"\t{v:.15e}" for v in values[1:]]) + "\n"
+
+
+def noise_case(directory, code=28.0, mim=0.9):
+    pair, load = "n.xcore.xota.xinp.nsg13_lv_pmos", "n.xcore.xota.xsrcp.nsg13_lv_pmos"
+    p1 = {"onoise_total": 60e-6, f"onoise_total_{pair}": 1.0, f"onoise_total_{pair}_idid": 60e-6}
+    p2 = {"onoise_total": 500e-6, f"onoise_total_{pair}": 1.0, f"onoise_total_{pair}_idid": 300e-6,
+          f"onoise_total_{load}": 1.0, f"onoise_total_{load}_idid": 400e-6}
+    (directory / "noise_p1.raw").write_text(noise_raw(p1))
+    (directory / "noise_p2.raw").write_text(noise_raw(p2))
+    values = {name: 0.46 for name in post.OPERATING_POINT}
+    values.update(p1_rms_at_g=60e-6, p2_rms_out=500e-6, beta_p2=0.25, corner_code=code, corner_mim=mim)
+    return values
+
+
+def test_noise_is_referred_with_the_corner_slope(tmp_path):
+    values = noise_case(tmp_path)
+    figures = post.noise(values, 1.32, tmp_path)
+    slope = measure.zero_g_slope(1.32, 28, 0.9)
+    total = math.hypot(3 * 60e-6, 500e-6)
+    assert figures["density_ug"] == pytest.approx(1e6 * total / slope / math.sqrt(80e3))
+    assert figures["gain_code"] == 28
+    # the input pair's P1 part counts three times over; the loads have only a P2 part
+    pair = figures["part_xcore_xota_xinp_ug"]
+    assert pair == pytest.approx(1e6 * math.hypot(180e-6, 300e-6) / slope / math.sqrt(80e3))
+    assert figures["part_xcore_xota_xsrcp_ug"] == pytest.approx(1e6 * 400e-6 / slope / math.sqrt(80e3))
+    assert math.hypot(pair, figures["part_xcore_xota_xsrcp_ug"]) == pytest.approx(figures["density_ug"])
+    typical = post.noise(noise_case(tmp_path, 16.0, 1.0), 1.32, tmp_path)["density_ug"]
+    assert typical / figures["density_ug"] == pytest.approx(slope / measure.zero_g_slope(1.32, 16, 1.0))
+
+
+def test_noise_fails_on_a_bad_code_or_summary(tmp_path):
+    with pytest.raises(ValueError):
+        post.noise(noise_case(tmp_path, 28.4), 1.32, tmp_path)
+    values = noise_case(tmp_path)
+    values["p2_rms_out"] = 400e-6
+    with pytest.raises(ValueError):
+        post.noise(values, 1.32, tmp_path)
+    values = noise_case(tmp_path)
+    (tmp_path / "noise_p1.raw").unlink()
+    with pytest.raises(OSError):
+        post.noise(values, 1.32, tmp_path)
