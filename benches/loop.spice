@@ -20,6 +20,12 @@ ibreak_p 0 booster_load_p dc 0 ac 0
 
 .control
 set num_threads=1
+
+* A 1 fF sensor imbalance keeps the comparator off its balance point, where its latch resolves from round-off
+* and can stop the run with "timestep too small".
+alterparam imbalance=1f
+reset
+
 save outp outn gp gn xp xn sump sumn cmctl vcm vbcm i(vprobe_p) i(vprobe_n)
 save booster_drive_n booster_load_n i(vbreak_n) booster_drive_p booster_load_p i(vbreak_p)
 tran 20n 31.25u

@@ -11,6 +11,12 @@ eisfall-sense noise: .noise in the P1 and P2 configurations, loops held at DC as
 
 .control
 set num_threads=1
+
+* A 1 fF sensor imbalance keeps the comparator off its balance point, where its latch resolves from round-off
+* and can stop the run with "timestep too small".
+alterparam imbalance=1f
+reset
+
 set filetype=ascii
 save outp outn gp gn sump sumn cmctl vcm vbcm gain_code mim_ratio
 tran 20n 31.25u

@@ -12,6 +12,12 @@ eisfall-sense startup: supply ramp over 10 us with clocks running, output common
 
 .control
 set num_threads=1
+
+* A 1 fF sensor imbalance keeps the comparator off its balance point. From an exact balance its latch
+* resolves from round-off, and the slow corner's run stopped there with "timestep too small".
+alterparam imbalance=1f
+reset
+
 save outp outn
 tran 20n 156.25u
 let vcm_out = (v(outp) + v(outn))/2

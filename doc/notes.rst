@@ -128,6 +128,17 @@ Trapezoidal runs that crawl
   passes signoff's default 30. In the whole CI run with this order (commit b672a2a), 9 of the 54 command-bench
   decks stopped under the first set and every one ran through under a later set, one of them under the fourth.
 
+Comparator at an exact balance
+  With C_DS at 6 pF the start-up deck at typical stopped with "timestep too small" at node vdd at 15.65 us,
+  at the P2 edge of the third cycle, and a copy with a shorter step limit ran through the same edge with vdd
+  moving by less than 1 mV. The macro had no supply decoupling of its own, although the plan calls for it, so
+  96 pF of kit MIM from vdd to vss is now placed in the bias cell. The typical run then went through, but the
+  slow one stopped at 49.91 us, 15 ns after P2 fell, again at node vdd. There the StrongARM's inputs were
+  equal to 0.1 mV and its latch nodes to 1 mV, since the bench at 0 G is symmetric and carries no mismatch,
+  and the stop came as the latch began to resolve from that balance. The start-up, loop and noise decks now
+  set a 1 fF sensor imbalance (0.45 mV at the output at slow) before their transient, and the start-up runs
+  go through at tt, slow and fast. quick, cm and power also run at 0 G and have not stopped.
+
 Held operating point at the MIM corners
   The loop and noise benches compare the DC-held operating point with the settled transient. In P2, G's
   common mode sits 27 mV below the output's at the slow corner and 36 mV above it at the fast corner: C_R is
@@ -183,5 +194,5 @@ Noise at the fast corner
   from 100 Hz up, although the reset clears G every cycle. Its weight falls as C_DS grows, which also lowers
   the noise sampled at G in P1 and raises beta. C_DS is now 6 pF per side (8 pF gave 20.0 at fast in a trial
   run). The estimate is now 20.7 at typical, 21.1 at slow and 21.4 at fast, with beta 0.249, 0.236 and 0.262
-  (signoff sim noise, schematic). The input pair and the PMOS loads each give about 8 uG/rtHz of it, and the
-  NMOS sinks about 5.5.
+  (signoff sim noise, schematic). At fast each input device gives 8.4 uG/rtHz of it, each PMOS load 6.2, and
+  each side's NMOS sinks 7.0 (5.2 from xsinkn, 4.7 from xctln), all added in power.
