@@ -3,6 +3,7 @@
 Each gain booster's loop is broken at its output in a copy of the cells' netlist, so the cells themselves
 carry no bench element."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ from sense import measure, netlist, runs
 PARAMS = ".param accel=0 imbalance=0 trim=64 swap=0"
 PHASES = "set phases = ( 1 2 )"
 BOOSTERS = {"n": "gcn", "p": "gcp"}     # NMOS cascode gate nets that the boosters drive
+CORE_INCLUDE = ".include cells/ota_core.spice\n"
 STATES = {"z": (0, PHASES), "p5": (5, "set phases = ( 2 )"), "m5": (-5, "set phases = ( 2 )")}
 
 
@@ -19,6 +21,15 @@ def broken_cells(text):
     for side, net in BOOSTERS.items():
         text = netlist.break_net(text, net, f"booster_drive_{side}", f"booster_load_{side}")
     return text
+
+
+def own_core(template, cells):
+    """The deck without its own copy of ota_core where the cells' netlist brings one, as a drawn core's does."""
+    if re.search(r"^\.subckt\s+ota_core\s", cells, re.M | re.I):
+        if CORE_INCLUDE not in template:
+            raise ValueError("loop deck lacks its ota_core include")
+        return template.replace(CORE_INCLUDE, "")
+    return template
 
 
 def state_deck(template, accel, phases):
@@ -30,9 +41,10 @@ def state_deck(template, accel, phases):
 
 def main():
     directory, header, cells, vdd = runs.command_settings()
+    text = Path(cells).read_text()
     copy = directory / "cells_loop.spice"
-    copy.write_text(broken_cells(Path(cells).read_text()))
-    template = Path("benches/loop.spice").read_text()
+    copy.write_text(broken_cells(text))
+    template = own_core(Path("benches/loop.spice").read_text(), text)
 
     values, folders = {}, {}
     for state, (accel, phases) in STATES.items():

@@ -58,3 +58,14 @@ def test_loop_bench_states_need_their_lines():
         loop.state_deck(template.replace(loop.PARAMS, ".param accel=0 imbalance=0"), 5, "set phases = ( 2 )")
     with pytest.raises(ValueError):
         loop.state_deck(template.replace(loop.PHASES, ""), 5, "set phases = ( 2 )")
+
+
+def test_loop_bench_drops_its_core_where_the_cells_bring_one():
+    import loop
+    template = (ROOT / "benches" / "loop.spice").read_text()
+    schematic = (CASES / "booster_schematic.spice").read_text().replace(".subckt ota_core", ".subckt ota_top")
+    assert loop.own_core(template, schematic) == template
+    drawn = loop.own_core(template, (CASES / "booster_flat.spice").read_text())
+    assert "cells/ota_core.spice" not in drawn and "benches/open_top.spice" in drawn
+    with pytest.raises(ValueError):
+        loop.own_core(template.replace(loop.CORE_INCLUDE, ""), (CASES / "booster_flat.spice").read_text())
