@@ -83,16 +83,4 @@ xcl10 vcm vss cap_cmim w=89.4u l=89.4u
 xcl11 vcm vss cap_cmim w=89.4u l=89.4u
 xcl12 vcm vss cap_cmim w=89.4u l=89.4u
 xcl13 vcm vss cap_cmim w=89.4u l=89.4u
-
-* SUPPLY DECOUPLING
-* The macro's own decoupling. A P2 edge draws about 6 pC into the rotor within nanoseconds, which 96 pF holds
-* to about 60 mV without help from the supply line.
-xcs1 vdd vss cap_cmim w=89.4u l=89.4u ; 12 pF each
-xcs2 vdd vss cap_cmim w=89.4u l=89.4u
-xcs3 vdd vss cap_cmim w=89.4u l=89.4u
-xcs4 vdd vss cap_cmim w=89.4u l=89.4u
-xcs5 vdd vss cap_cmim w=89.4u l=89.4u
-xcs6 vdd vss cap_cmim w=89.4u l=89.4u
-xcs7 vdd vss cap_cmim w=89.4u l=89.4u
-xcs8 vdd vss cap_cmim w=89.4u l=89.4u
 .ends bias

@@ -264,9 +264,8 @@ Startup deck at the slow corner
 Comparator at an exact balance
   With C_DS at 6 pF the start-up deck at typical stopped with "timestep too small" at node vdd at 15.65 us,
   at the P2 edge of the third cycle, and a copy with a shorter step limit ran through the same edge with vdd
-  moving by less than 1 mV. The macro had no supply decoupling of its own, although the plan calls for it, so
-  96 pF of kit MIM from vdd to vss is now placed in the bias cell. The typical run then went through, but the
-  slow one stopped at 49.91 us, 15 ns after P2 fell, again at node vdd. There the StrongARM's inputs were
+  moving by less than 1 mV. With 96 pF of kit MIM from vdd to vss in a trial copy (the macro's own decoupling,
+  entry above, came later) the typical run went through, but the slow one stopped at 49.91 us, 15 ns after P2 fell, again at node vdd. There the StrongARM's inputs were
   equal to 0.1 mV and its latch nodes to 1 mV, since the bench at 0 G is symmetric and carries no mismatch,
   and the stop came as the latch began to resolve from that balance. The start-up, loop and noise decks now
   set a 1 fF sensor imbalance (0.45 mV at the output at slow) before their transient, and the start-up runs
