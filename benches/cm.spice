@@ -19,7 +19,7 @@ set index = 1
 foreach accel -5 0 5
   alterparam accel=$accel
   reset
-  tran 20n 18.75u
+  tran 50n 18.75u
   let vcm_out = (v(outp) + v(outn))/2
 
   * third cycle, 10 ns before each phase ends

@@ -28,7 +28,7 @@ reset
 
 save outp outn gp gn xp xn sump sumn cmctl vcm vbcm i(vprobe_p) i(vprobe_n)
 save booster_drive_n booster_load_n i(vbreak_n) booster_drive_p booster_load_p i(vbreak_p)
-tran 20n 31.25u
+tran 50n 31.25u
 
 * SETTLED LEVELS
 * Ends of P1 and P2 in the fifth cycle. Each hold's level is its node less the node it is held to.

@@ -19,7 +19,7 @@ reset
 
 set filetype=ascii
 save outp outn gp gn sump sumn cmctl vcm vbcm gain_code mim_ratio
-tran 20n 31.25u
+tran 50n 31.25u
 meas tran corner_code find v(gain_code) at=0
 meas tran corner_mim find v(mim_ratio) at=0
 

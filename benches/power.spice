@@ -14,7 +14,7 @@ eisfall-sense power: supply current over one settled cycle at 0 G
 .control
 set num_threads=1
 save vdd i(vsupply)
-tran 20n 18.75u
+tran 50n 18.75u
 
 * the supply source also feeds the bias current, so IBIAS*VDD is inside
 meas tran supply_current avg i(vsupply) from=12.5u to=18.75u

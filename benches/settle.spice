@@ -25,7 +25,7 @@ set index = 1
 foreach accel -5 5
   alterparam accel=$accel
   reset
-  tran 20n 45.7u
+  tran 50n 45.7u
   let vdiff = v(outp) - v(outn)
   meas tran vend find vdiff at=18.636u
   meas tran vfinal find vdiff at=45.6u

@@ -19,7 +19,7 @@ alterparam imbalance=1f
 reset
 
 save outp outn
-tran 20n 156.25u
+tran 50n 156.25u
 let vcm_out = (v(outp) + v(outn))/2
 
 * common mode at the end of each P2, 25 cycles
