@@ -1,13 +1,13 @@
 .subckt decap vdd vss
 
 * SUPPLY DECOUPLING
-* The drive and comparator edges take their charge from vdd within nanoseconds. NMOS gate capacitance is
-* about eight times as dense as MIM, at 3 uA of gate leakage in all at typical.
-* Channel length 5 um keeps the inversion layer's RC near 0.1 ns.
-xdc1 vss vdd vss vss sg13_lv_nmos w=250u l=5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u ; 16 pF each
-xdc2 vss vdd vss vss sg13_lv_nmos w=250u l=5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u
-xdc3 vss vdd vss vss sg13_lv_nmos w=250u l=5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u
-xdc4 vss vdd vss vss sg13_lv_nmos w=250u l=5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u
-xdc5 vss vdd vss vss sg13_lv_nmos w=250u l=5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u
-xdc6 vss vdd vss vss sg13_lv_nmos w=250u l=5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u
+* The drive and comparator edges take their charge from vdd within nanoseconds. PMOS gate capacitance is
+* about eight times as dense as MIM and leaks a fifth of what NMOS does (0.6 uA in all at typical, 3 uA at
+* fast). Channel length 5 um keeps the inversion layer's RC near 0.3 ns.
+xdc1 vdd vss vdd vdd sg13_lv_pmos w=250u l=5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u ; 15.3 pF each
+xdc2 vdd vss vdd vdd sg13_lv_pmos w=250u l=5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u
+xdc3 vdd vss vdd vdd sg13_lv_pmos w=250u l=5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u
+xdc4 vdd vss vdd vdd sg13_lv_pmos w=250u l=5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u
+xdc5 vdd vss vdd vdd sg13_lv_pmos w=250u l=5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u
+xdc6 vdd vss vdd vdd sg13_lv_pmos w=250u l=5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u
 .ends decap

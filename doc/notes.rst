@@ -238,7 +238,7 @@ Stops just after the falling edge of P2
   mismatch, seeds 1 to 16, run outside CI:
 
   - Supply decoupling. The macro had no capacitance of its own on vdd behind the bench's 0.5 ohm, so it now
-    carries 95 pF of NMOS gate capacitance (cell decap), which a real supply needs for the drive and
+    carries 92 pF of PMOS gate capacitance (cell decap), which a real supply needs for the drive and
     comparator edges anyway. Two of 16 decks still stopped (seeds 6 and 10), and the seed-6 deck without the
     decoupling ran through.
   - The failing solve itself. The seed-6 deck stops at the same instant (6.1547 us) with itl4 raised to 40 or
