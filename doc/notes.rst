@@ -239,7 +239,8 @@ Stops just after the falling edge of P2
 
   - Supply decoupling. The macro had no capacitance of its own on vdd behind the bench's 0.5 ohm, so it now
     carries 92 pF of PMOS gate capacitance (cell decap), which a real supply needs for the drive and
-    comparator edges anyway. Two of 16 decks still stopped (seeds 6 and 10), and the seed-6 deck without the
+    comparator edges anyway. These runs had 95 pF of NMOS gates in its place, which leaked five times as much
+    (37 uW at fast), and two of 16 decks still stopped (seeds 6 and 10); the seed-6 deck without the
     decoupling ran through.
   - The failing solve itself. The seed-6 deck stops at the same instant (6.1547 us) with itl4 raised to 40 or
     100 and with maxord=2, so neither more Newton iterations nor a lower order get past it. Every change
