@@ -158,18 +158,20 @@ BENCHES = {
 NEEDS_FILES = (noise,)
 
 
+def figures(bench, log, vdd):
+    """A bench's figures from the log of its deck; the noise bench also reads the files beside it."""
+    compute, names = BENCHES[bench]
+    values = measure.read_values(log.read_text(), names)
+    if compute in NEEDS_FILES:
+        return compute(values, vdd, log.parent)
+    return compute(values, vdd)
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         sys.exit(f"usage: post.py {{{'|'.join(BENCHES)}}}")
-    compute, names = BENCHES[argv[1]]
     log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    values = measure.read_values(log.read_text(), names)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    if compute in NEEDS_FILES:
-        figures = compute(values, vdd, log.parent)
-    else:
-        figures = compute(values, vdd)
-    for name, value in figures.items():
+    for name, value in figures(argv[1], log, float(os.environ["SIGNOFF_VDD"])).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -292,3 +292,13 @@ def test_noise_fails_on_a_bad_code_or_summary(tmp_path):
     (tmp_path / "noise_p1.raw").unlink()
     with pytest.raises(OSError):
         post.noise(values, 1.32, tmp_path)
+
+
+import deck  # noqa: E402
+
+
+def test_deck_bench_needs_a_known_bench():
+    with pytest.raises(ValueError):
+        deck.main(["deck.py", "nosuchbench"])
+    with pytest.raises(ValueError):
+        deck.main(["deck.py"])
