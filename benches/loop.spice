@@ -74,9 +74,8 @@ set level_sn_p2 = $&level_sn_p2
 set level_cm_p2 = $&level_cm_p2
 
 * STATIC ANALYSES
-* The holds close, and their inductors go from 1 kH to 1 GH. The static P2 phase leaves nodes that only
-* capacitors and off switches touch, and its .op needs rshunt; the P1 .op at the slow corner fails with it,
-* so P1 runs first. The full-scale decks run P2 alone.
+* The holds close, and their inductors go from 1 kH to 1 GH. The full-scale decks run P2 alone. The deck sets
+* no rshunt: after the reset above it takes effect, and the full-scale P2 .op at slow and fast failed with it.
 alter vhold dc = 1
 alter lhold_gp = 1e9
 alter lhold_gn = 1e9
@@ -106,7 +105,6 @@ foreach index $phases
     alter vlevel_sp dc = $level_sp_p2
     alter vlevel_sn dc = $level_sn_p2
     alter vlevel_cm dc = $level_cm_p2
-    option rshunt=1e12
   end
   op
   let cm_op = v(outp)/2 + v(outn)/2

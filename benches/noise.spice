@@ -62,7 +62,7 @@ set level_sn_p2 = $&level_sn_p2
 set level_cm_p2 = $&level_cm_p2
 
 * STATIC ANALYSES
-* Holds and rshunt as in the loop bench, P1 first. .noise saves nothing under a save list, so the list is
+* Holds as in the loop bench, P1 first. .noise saves nothing under a save list, so the list is
 * cleared. Each .noise keeps one summary over the band, which holds every device's integrated parts.
 delete all
 alter vhold dc = 1
@@ -98,7 +98,6 @@ alter vlevel_gn dc = $level_gn_p2
 alter vlevel_sp dc = $level_sp_p2
 alter vlevel_sn dc = $level_sn_p2
 alter vlevel_cm dc = $level_cm_p2
-option rshunt=1e12
 op
 let cm_op = v(outp)/2 + v(outn)/2
 let g_op = v(gp)/2 + v(gn)/2

@@ -85,8 +85,13 @@ DC holds of 1 GH in a transient
 
 Static operating points of the clocked circuit
   In the static P1 and P2 phases some nodes see only capacitors and open switches, and .op failed. The loop and
-  noise benches set rshunt to 1 Tohm for their static analyses. .noise also needs an input source with an AC
-  value and nothing under a save list; the probe source serves, and the save list is cleared first.
+  noise benches set rshunt to 1 Tohm for their static P2 analyses. That option, given in the control section,
+  took effect only once the deck had called reset: in a small deck, an op after it still found a node with
+  only capacitors singular, and an op after a reset did not. When the decks came to call reset before their
+  transient (see the comparator's balance below), the full-scale P2 .op of the loop bench failed at slow and
+  fast with rshunt and passed without it, so the P2 analyses had most likely run without it all along. The decks
+  no longer set it. .noise also needs an input source with an AC value and nothing under a save list; the
+  probe source serves, and the save list is cleared first.
 
 Simulation step
   A 2 ns step limit took 12 s of CPU per clock cycle. With 20 ns the solver still places points at every edge,
