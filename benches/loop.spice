@@ -74,9 +74,11 @@ set level_sn_p2 = $&level_sn_p2
 set level_cm_p2 = $&level_cm_p2
 
 * STATIC ANALYSES
-* The holds close, and their inductors go from 1 kH to 1 GH. The full-scale decks run P2 alone. The deck sets
-* no rshunt: after the reset above it takes effect, and the full-scale P2 .op at slow and fast failed with it.
-alter vhold dc = 1
+* The holds close, and their inductors go from 1 kH to 1 GH. Each hold switch is closed through its model's
+* off resistance, so that no switch changes state while .op steps its sources. Closed by their control, the
+* full-scale P2 .op at slow stopped at shold_gp. The deck sets no rshunt: after the reset above it
+* takes effect, and the full-scale P2 .op at slow and fast failed with it. The full-scale decks run P2 alone.
+altermod hold_switch roff=1
 alter lhold_gp = 1e9
 alter lhold_gn = 1e9
 alter lhold_sp = 1e9

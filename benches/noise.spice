@@ -65,7 +65,7 @@ set level_cm_p2 = $&level_cm_p2
 * Holds as in the loop bench, P1 first. .noise saves nothing under a save list, so the list is
 * cleared. Each .noise keeps one summary over the band, which holds every device's integrated parts.
 delete all
-alter vhold dc = 1
+altermod hold_switch roff=1
 alter lhold_gp = 1e9
 alter lhold_gn = 1e9
 alter lhold_sp = 1e9
