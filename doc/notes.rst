@@ -151,8 +151,15 @@ Held operating point at the MIM corners
   to OUT and SUM to VCM could not show this, and both benches missed their 10 mV check by 26.6 mV at slow and
   34.6 mV at fast in the CI run of b672a2a. Each hold now has a level source in series, which the deck sets
   to the offset that its own transient settled at in the phase under test: G less OUT, SUM less VCM, and
-  cmctl less the CMFB's DC law. The held point then lies within 0.26 mV of the settled one in both benches at
-  tt, slow and fast, and within 1 nV in differential output at +5 and -5 G (signoff sim, schematic).
+  cmctl less the CMFB's DC law. The held point then lies within 0.2 mV of the settled one in both benches at
+  tt, slow and fast, and within 1 uV in differential output at +5 and -5 G (signoff sim, schematic).
+
+Full-scale operating point
+  The full-scale P2 decks hold the outputs 0.29 V apart, and their .op starts from scratch with gmin and
+  source stepping. At slow, the -5 G deck's .op stopped with "trouble with hold_switch-instance shold_gp":
+  source stepping also ramps the hold switches' control, so they can open partway. The decks now close the
+  hold switches by their model, whose off resistance is set to 1 ohm for the static analyses, and the .op
+  converges at +5 and -5 G at every corner.
 
 Small figures read as a missing unit prefix
   signoff took the noise bench's 0.196 mV at fast, 50 times below the row's 10 mV, for a figure printed
