@@ -119,9 +119,9 @@ process (its MOS, MIM and resistor corners, its mismatch and seed), then runs th
 temperature at the code found and compares with the typical corner. Each run is two cycles at -5 and +5 G.
 The first code tried is the one that the plain decks compute, the array's relation places the next, and the
 search ends when two adjacent codes lie on either side of the target. At the three corners it needed two
-codes, and chain took 43, 85 and 79 s of CPU time at tt, slow and fast.
+codes, and chain took 43, 85 and 79 s of CPU time at tt, slow and fast (commit 10ee15b).
 
-Figures from ``signoff sim signoff/sense.toml chain`` at each corner, commit 10ee15b, schematic.
+Figures from ``signoff sim signoff/sense.toml chain`` at each corner, commit 43c3bfe, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -134,22 +134,22 @@ Figures from ``signoff sim signoff/sense.toml chain`` at each corner, commit 10e
      - Against typical
    * - tt
      - 16
-     - 16: 52.909, 17: 52.438
+     - 16: 52.911, 17: 52.440
      - 16
-     - 52.909
+     - 52.911
      - 0 %
    * - slow
      - 8
-     - 8: 53.160, 9: 52.651
+     - 8: 53.162, 9: 52.653
      - 8
-     - 53.178
+     - 53.180
      - +0.51 %
    * - fast
      - 25
-     - 25: 52.775, 24: 53.218
+     - 25: 52.777, 24: 53.221
      - 25
-     - 52.752
-     - -0.30 %
+     - 52.755
+     - -0.29 %
 
 One code is 0.9 % of sensitivity. At slow, codes 8 and 9 lie 0.47 % and 0.49 % from the target, so a small
 change in the circuit can move the search to 9, which the gain-code row still allows.
@@ -257,9 +257,9 @@ Stops just after the falling edge of P2
 
 Startup deck at the slow corner
   At gain code 8, the corner's own, the startup deck at the slow corner stopped with "timestep too small" on
-  the rise of P2, at 140.7 us without the macro's decoupling and at 46.9 us with it, under the 20 ns step
-  limit that the plain decks still use. At code 16 it had run through in the whole CI run of b672a2a. A copy with a 50 ns limit ran through and settled in
-  10 cycles. As in the entry above, that says nothing about the cause. The row stays open at slow.
+  the rise of P2, at 140.7 us without the macro's decoupling and at 46.9 us with it, under a 20 ns step
+  limit. At code 16 it had run through in the whole CI run of b672a2a. With the 50 ns limit that every deck
+  now uses, it runs through and the CM holds after 10 cycles (commit 43c3bfe).
 
 Comparator at an exact balance
   With C_DS at 6 pF the start-up deck at typical stopped with "timestep too small" at node vdd at 15.65 us,
