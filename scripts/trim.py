@@ -41,7 +41,7 @@ def carry_for(seed):
 def noise_sigma(header, netlist, directory):
     """Per-decision noise at the output: the amplifier's sample noise and the track-and-hold's, in power."""
     amplifier = runs.compose(Path("benches/noise.spice").read_text(), header, netlist)
-    values = measure.read_values(runs.run(amplifier, directory, "noise_amplifier"),
+    values = measure.read_values(runs.run_with_repeat(amplifier, directory, "noise_amplifier"),
                                  ["p1_rms_at_g", "beta_p2", "p2_rms_out"])
     amplifier_v = measure.sample_noise_v(values["p1_rms_at_g"], values["beta_p2"], values["p2_rms_out"])
     comparator = runs.compose(Path("benches/comparator_noise.spice").read_text(), header, netlist)
