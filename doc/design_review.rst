@@ -37,7 +37,7 @@ First round
      - 64 anti-phase balance units on each side cancel the trim array's common charge at mid-code. C_R stays
        equal to the sensor's rest capacitance. VCM = 0.35 Vdd and the pair's n-well is tied to its source.
      - The OTA's two headroom lines at ss, -40 C, 1.08 V at both cap corners (design notes); ``settle``
-       and ``cm`` at the crossings, outside CI, are not run yet and are listed as open.
+       and ``cm`` at the crossings (``make crossings``, outside CI), with the misses there listed as open.
    * - Typical corner: the G switch's kT/C on a 1 pF C_DS reached the output through (1/beta - 1) = 3.4,
        for an estimate of 23.6 to 26.3 uG/rtHz against 25.
      - serious
@@ -73,18 +73,18 @@ First round
      - ``noise`` bench, whose P1 term is the noise at G only.
    * - The trim bench's noise had no place, seed or readout.
      - minor
-     - Seeded noise, sized from the noise bench, enters on the bench side of a stator pin; offsets are
-       means over 16 cycles.
-     - ``trim`` bench log, which prints the per-cycle readings.
+     - Seeded noise, sized from the sample's own noise runs, enters on the bench side of a stator pin only in
+       the cycles whose decisions the searches use; offsets are read from settled cycles without it.
+     - ``trim`` bench log, which prints the per-cycle readings and the noise used.
    * - A configuration of kind analog for the drawn core would hold no locked row if none was written.
      - minor
      - Its limits file is locked before the core is drawn.
-     - The drawn core is not built yet; it stands in signoff/pending.
+     - signoff/ota_core.toml includes the locked limits of the drawn core (core_loop_margin).
    * - MIM tolerance of +-10 % moves C_A while the off-chip sensor does not track it, so sensitivity cannot
        hold +-3 % untrimmed.
      - serious
      - A 5-bit gain trim on C_A, set at 27 C and 1.2 V.
-     - sensitivity row through the ``chain`` bench; the trim search is not built yet and is pending.
+     - sensitivity row through the ``chain`` bench, which searches the code at 27 C and 1.2 V.
 
 Second round
 ------------
@@ -106,18 +106,63 @@ the circuit as it now stands.
      - serious
      - Each trim unit is its own capacitor with its own mismatch draw, so a Monte Carlo that visits the
        carries sees their step errors. The budget needs a step-error term beside quantisation and noise.
-     - Not run yet: the trim bench runs +-100 fF only, and imbalances that end at the 63/64, 31/32 and 95/96
-       carries are listed as open.
+     - ``trim`` bench: each sample runs +100 fF, -100 fF and one carry imbalance that its seed picks among
+       63/64, 31/32 and 95/96 at the corner's unit size. The budget's step-error term is 3 sigma 6 mG
+       (0.09 LSB sigma for the 63/64 step), added in power to quantisation and decision noise.
    * - The comparator's own noise is in neither the budget nor the trim bench, and devices are silent in
        transient, so the Monte Carlo decides without it. 0.4 mV rms at its input would add 6.9 mG a decision.
      - serious for silicon
-     - The comparator's input noise is estimated from its hold capacitors' kT/C and the StrongARM's
-       integration gain: 0.17, 0.20 and 0.24 mV rms at slow, typical and fast. The trim bench adds it in power
-       to the amplifier's 0.32 mV per sample at slow, on the bench side of the SP stator.
-     - ``trim`` bench.
+     - The comparator's input noise comes from its own .noise bench: the track-and-hold's sampled noise
+       and the StrongARM pair's current noise over its integration window (0.18, 0.23 and 0.27 mV rms at
+       slow, typical and fast). The trim bench adds it in power to the amplifier's noise per sample, from
+       the noise deck at the sample's corner and gain code, on the bench side of the SP stator.
+     - ``trim`` bench, whose log prints both parts for each sample.
    * - beta changes with the gain code, since only the units switched to OUT feed back. At slow the trimmed
        code is near 6 while the benches run at 16, so settle, loop, noise and cm run about 10 % above the
        product's beta.
      - minor
      - The benches must run at the code that the gain-trim search finds for the corner.
-     - Not built yet: the gain-trim search is open, and the benches run at code 16; listed as open.
+     - Every plain deck computes the corner's code from the MIM area parameter; the chain bench prints the
+       searched and the computed code, and the row gain_code_agreement holds them within one code.
+
+Third round
+-----------
+
+One reviewer read the specification and the changed plan after the first landing, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Slow corner: the trim Monte Carlo's decision noise had no simulated basis. A level held through P1
+       and P2 is removed by the double sampling, one that changes before each P2 is seen as a difference of
+       two draws, and the comparator's 0.17 mV was a hand estimate; the injected level was sized at gain
+       code 16 while slow runs near code 6.
+     - serious
+     - Each decision sees one fresh draw of the budgeted sigma, sized by the trim command from its own
+       .noise runs of the amplifier and of the comparator at the sample's corner and gain code.
+     - ``trim`` bench log (noise_amplifier_mv, noise_comparator_mv, noise_out_mv) and offset_after_trim.
+   * - Zero-G offset and noise were referred with the +-5 G secant, which reads 2.6 % high (2.28 mV at
+       1.08 V reads 39.4 mG, but is 40.4 mG at 0 G).
+     - serious
+     - Offsets use the slope at 0 G, measured from the two imbalanced decks before the searches and the
+       plates' slope at 0 G; noise uses the corner's own slope at 0 G at its gain code.
+     - offset_after_trim, offset_before_trim and noise; the measurement test of both referrals.
+   * - The gain boosters' own loops were never shown stable.
+     - serious
+     - The loop bench breaks each booster's loop at its output, in a copy of the cells' netlist.
+     - booster_margin row (loop.booster_pm_deg, at least 55 degrees, every corner).
+   * - Loop margins were shown only at 0 G, while at slow +5 G puts OUTN at the output-headroom limit.
+     - serious
+     - The loop bench also runs the full-scale P2 state at +5 and -5 G, with holds at that deck's own
+       settled levels, and reports the worst margin.
+     - phase_margin, cm_loop_margin and core_loop_margin.
+   * - The trim Monte Carlo alone filled the CI time (522 s a sample at 9 CPU s a cycle).
+     - serious
+     - Trim decks of 20 cycles in place of 50, noise only in the decision cycles, the slope taken from the
+       trim decks themselves, a 50 ns step limit, and one repeat in place of five sets of numerics.
+     - The README's table of CPU minutes by bench from the whole CI run, and CI's 30-minute aim.
