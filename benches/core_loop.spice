@@ -1,0 +1,127 @@
+eisfall-sense core_loop: loop gains of the drawn OTA core in the macro's feedback network, P1 and P2
+.include benches/sensor.spice
+.include benches/harness.spice
+.include benches/clocks.spice
+.include benches/codes.spice
+.include cells/ota_core.spice
+.include cells/clockgen.spice
+.include cells/bias.spice
+.include cells/frontend.spice
+.include cells/gain_array.spice
+.include cells/trim_array.spice
+.include cells/comparator.spice
+.param accel=0 imbalance=0 gain=16 trim=64 swap=0
+.options method=gear reltol=1e-4
+
+* MACRO
+* The blocks of sense_top placed at bench level, with probe sources between the core's outputs (xp, xn) and
+* everything that they drive (outp, outn).
+xsensor rdrv sp sn vss sensor accel={accel} imbalance={imbalance}
+xclock p1 p2 p1i p1b p2i p2b drv drvb clk_cmp vdd vss clockgen
+xbias ibias vbp vbpc vbnc vbn vbcm vcm vdd vss bias
+xcore gn gp xp xn outp outn cmctl vbp vbpc vbnc vbn vcm vbcm p1i p1b p2i p2b vdd vss ota_core
+xfront sp sn sump sumn gp gn outp outn rdrv vcm p1i p1b drv drvb vdd vss frontend
+xgain sump sumn outp outn vcm gain4 gain3 gain2 gain1 gain0 vdd vss gain_array
+xtrim sump sumn trim6 trim5 trim4 trim3 trim2 trim1 trim0 drv drvb vdd vss trim_array
+xcomp outp outn swap clk_cmp cmp vdd vss comparator
+ccmp_load cmp 0 20f
+
+* LOOP BREAK
+vprobe_p xp outp dc 0 ac 0
+vprobe_n xn outn dc 0 ac 0
+iprobe_p 0 outp dc 0 ac 0
+iprobe_n 0 outn dc 0 ac 0
+
+* DC CLOSURE
+* Bench-only holds: a switch, open through the transient, in series with an inductor closes each output to
+* its own G, SUM to VCM and cmctl to the CMFB's DC law. The inductors go to 1 GH for .op and .ac, so the holds
+* are open above 100 Hz. 1 fF keeps each hold node from floating while its switch is open.
+vhold hold 0 dc 0
+.model hold_switch sw vt=0.5 ron=1 roff=1e12
+shold_gp outp hold_gp hold 0 hold_switch
+chold_gp hold_gp 0 1f
+lhold_gp hold_gp gp 1k
+shold_gn outn hold_gn hold 0 hold_switch
+chold_gn hold_gn 0 1f
+lhold_gn hold_gn gn 1k
+shold_sp sump hold_sp hold 0 hold_switch
+chold_sp hold_sp 0 1f
+lhold_sp hold_sp vcm 1k
+shold_sn sumn hold_sn hold 0 hold_switch
+chold_sn hold_sn 0 1f
+lhold_sn hold_sn vcm 1k
+bcm_law cm_law 0 v = (v(outp) + v(outn))/2 - v(vcm) + v(vbcm)
+shold_cm cm_law hold_cm hold 0 hold_switch
+chold_cm hold_cm 0 1f
+lhold_cm hold_cm cmctl 1k
+
+* START IN P1
+.param cmctl_start={0.2165 - 0.704*(vdd - 1.2)}
+.ic v(sump)={vcm_nominal} v(sumn)={vcm_nominal} v(gp)={vcm_nominal} v(gn)={vcm_nominal} v(cmctl)={cmctl_start}
+
+.control
+set num_threads=1
+save outp outn gp gn xp xn vcm i(vprobe_p) i(vprobe_n)
+tran 20n 31.25u
+let vcm_out = (v(outp) + v(outn))/2
+let vcm_g = (v(gp) + v(gn))/2
+
+* settled levels, end of P1 and of P2 in the fifth cycle
+meas tran cm_tran_p1 find vcm_out at=28.04u
+meas tran g_tran_p1 find vcm_g at=28.04u
+meas tran cm_tran_p2 find vcm_out at=31.136u
+meas tran g_tran_p2 find vcm_g at=31.136u
+echo "cm_tran_p1 = $&cm_tran_p1"
+echo "g_tran_p1 = $&g_tran_p1"
+echo "cm_tran_p2 = $&cm_tran_p2"
+echo "g_tran_p2 = $&g_tran_p2"
+
+* STATIC ANALYSES
+* P1 runs first: its .op at the slow corner fails with rshunt, which the static P2 phase needs for the nodes
+* that only capacitors and off switches touch.
+alter vhold dc = 1
+alter lhold_gp = 1e9
+alter lhold_gn = 1e9
+alter lhold_sp = 1e9
+alter lhold_sn = 1e9
+alter lhold_cm = 1e9
+
+set phases = ( p1 p2 )
+set modes = ( dm cm )
+foreach index 1 2
+  set phase = $phases[$index]
+  if $index = 1
+    alter vp1 dc = 1
+    alter vp2 dc = 0
+  else
+    alter vp1 dc = 0
+    alter vp2 dc = 1
+    option rshunt=1e12
+  end
+  op
+  let cm_op = v(outp)/2 + v(outn)/2
+  let g_op = v(gp)/2 + v(gn)/2
+  echo "cm_op_$phase = $&cm_op"
+  echo "g_op_$phase = $&g_op"
+
+  * differential: the N side is driven in antiphase
+  foreach kind 1 2
+    set mode = $modes[$kind]
+    alter vprobe_p ac = 1
+    alter vprobe_n ac = 1
+    alter vprobe_n acphase = {180*(2 - $kind)}
+    ac dec 20 100 1G
+    wrdata loop_{$phase}_{$mode}_v.txt v(xp) v(xn) v(outp) v(outn) i(vprobe_p) i(vprobe_n)
+    alter vprobe_p ac = 0
+    alter vprobe_n ac = 0
+    alter iprobe_p ac = 1
+    alter iprobe_n ac = 1
+    alter iprobe_n acphase = {180*(2 - $kind)}
+    ac dec 20 100 1G
+    wrdata loop_{$phase}_{$mode}_i.txt v(xp) v(xn) v(outp) v(outn) i(vprobe_p) i(vprobe_n)
+    alter iprobe_p ac = 0
+    alter iprobe_n ac = 0
+  end
+end
+.endc
+.end

@@ -1,0 +1,26 @@
+"""Loop margins of the drawn core from the core_loop deck's files in $SIGNOFF_DIR."""
+
+import os
+from pathlib import Path
+
+import post
+from sense import measure
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    values = measure.read_values((directory / "run.log").read_text(), post.OPERATING_POINT)
+    figures = {}
+    for mode in ("dm", "cm"):
+        for phase in ("p1", "p2"):
+            margin, unity = post.loop_margin(directory, phase, mode)
+            figures[f"{mode}_pm_{phase}"] = margin
+            figures[f"{mode}_ugf_mhz_{phase}"] = unity / 1e6
+    figures["pm_deg"] = min(figures[f"{mode}_pm_{phase}"] for mode in ("dm", "cm") for phase in ("p1", "p2"))
+    figures["op_shift_mv"] = post.op_shift_mv(values)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
