@@ -114,9 +114,22 @@ def test_typical_header():
         runs.typical_header(HEADER.replace(".temp -40\n", ""))
 
 
-def test_compose_keeps_title_first():
-    deck = runs.compose("title line\n.include x\n.end\n", "* hdr\n", "/n/cells.spice")
-    assert deck.splitlines()[:3] == ["title line", "* hdr", ".include /n/cells.spice"]
+def test_compose_keeps_title_first(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota_core a b\n.ends\n")
+    deck = runs.compose("title line\n.include x\n.end\n", "* hdr\n", str(netlist))
+    assert deck.splitlines()[:3] == ["title line", "* hdr", f".include {netlist}"]
+
+
+def test_compose_drops_own_copies_of_netlist_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt ota_core a b\nC0 a b 1f\n.ends ota_core\n")
+    body = "title\n.include cells/ota_core.spice\n.include cells/sense_top.spice\n.end\n"
+    deck = runs.compose(body, "* hdr\n", str(netlist))
+    assert ".include cells/ota_core.spice" not in deck
+    assert ".include cells/sense_top.spice" in deck
+    with pytest.raises(FileNotFoundError):
+        runs.compose(body, "* hdr\n", str(tmp_path / "missing.spice"))
 
 
 import trim  # noqa: E402

@@ -31,9 +31,17 @@ def typical_header(header):
     return header
 
 
+OWN_CELL = re.compile(r"^\.include\s+cells/(\w+)\.spice\s*$", re.M | re.I)
+
+
 def compose(body, header, netlist):
-    """A deck: the body's title line, then the header and the cells, then the rest of the body."""
+    """A deck: the body's title line, then the header and the cells, then the rest of the body.
+
+    The body's own includes of cells that the netlist defines are dropped, so a drawn cell is never
+    redefined by its schematic."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
     title, _, rest = body.partition("\n")
+    rest = OWN_CELL.sub(lambda match: "" if match.group(1) in defined else match.group(0), rest)
     return f"{title}\n{header.rstrip()}\n.include {netlist}\n{rest}"
 
 
