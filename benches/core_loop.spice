@@ -56,12 +56,14 @@ chold_cm hold_cm 0 1f
 lhold_cm hold_cm cmctl 1k
 
 * START IN P1
-* The same levels seed the static analyses. Without them the held P1 .op of the extracted core at the slow
-* corner failed in gmin and source stepping, where the schematic's converged.
+* The same levels, and the sensor at rest, seed the static analyses. Without them the held .op of the
+* extracted core at the slow corner failed in gmin and source stepping (P1) or ended in NaN (P2), where the
+* schematic's converged.
 .param cmctl_start={0.2165 - 0.704*(vdd - 1.2)}
 .ic v(sump)={vcm_nominal} v(sumn)={vcm_nominal} v(gp)={vcm_nominal} v(gn)={vcm_nominal} v(cmctl)={cmctl_start}
 .nodeset v(sump)={vcm_nominal} v(sumn)={vcm_nominal} v(gp)={vcm_nominal} v(gn)={vcm_nominal}
 + v(outp)={vcm_nominal} v(outn)={vcm_nominal} v(cmctl)={cmctl_start}
++ v(xsensor.force)=0 v(xsensor.damp)=0 v(xsensor.spring)=0 v(xsensor.xraw)=0 v(xsensor.xfiltered)=0
 
 .control
 set num_threads=1

@@ -91,6 +91,17 @@ set switches {
 }
 set ports {inp inn outp outn sensep sensen cmctl vbp vbpc vbnc vbn vcm vbcm p1 p1b p2 p2b vdd vss}
 
+# TRACK ORDER
+# Order of the tracks in every channel and of the trunks from left to right. The CMFB's nets are mirrored
+# about cmctl, so sensep and sensen see like neighbours, and the clocks come last behind a supply track. With
+# tracks in the order that the nets first appeared, sensep coupled 10 fF to each clock and sensen 0.6 fF,
+# which left 0.38 mV of output offset from the P2 edge.
+set net_order {
+    vss inp inn tail foldn foldp bsn bsp gcn gcp bdn bdp topn topp vbn vbnc vbp vbpc outn outp
+    pta pba ptb pbb sensep vcm cmctl vbcm sensen nbb ntb nba nta vdd
+}
+set clocks {p1 p1b p2b p2}
+
 # RULES
 set unit_gap 1.2          ;# between unit cells, leaves room for the next gate stub
 set ring_margin 1.5       ;# ring to devices and tracks
@@ -242,16 +253,27 @@ proc mos_row {tokens body} {
     set left [expr {-$total / 2 - $ring_margin}]
     set right [expr {$total / 2 + $ring_margin - $unit_gap}]
 
-    # one track for each net of the row, the body net included
-    set nets [list $body]
+    # one track for each net of the row, the body net first and again as a shield below the clocks
+    set used {}
     foreach stub $stubs {
-        set net [lindex $stub 3]
-        if {$net ni $nets} {
+        lappend used [lindex $stub 3]
+    }
+    set nets [list $body]
+    foreach net [concat $::net_order $::clocks] {
+        if {$net in $::clocks && $net in $used && "shield" ni $nets} {
+            lappend nets shield
+        }
+        if {$net in $used && $net ne $body} {
             lappend nets $net
         }
     }
+    foreach net $used {
+        if {$net ni $nets} {
+            error "net $net is not in the track order"
+        }
+    }
     set ring_x [expr {$right + $ring_width / 2}]
-    set extent [dict create $body [list $ring_x $ring_x]]
+    set extent [dict create $body [list $ring_x $ring_x] shield [list [lindex $stubs 0 0] $ring_x]]
     foreach stub $stubs {
         lassign $stub stub_x stub_y width net
         set track_y [expr {$top + 1.0 + [lsearch $nets $net] * $track_pitch}]
@@ -267,7 +289,7 @@ proc mos_row {tokens body} {
     }
     foreach net $nets {
         lassign [dict get $extent $net] low high
-        add_track $net [expr {$top + 1.0 + [lsearch $nets $net] * $track_pitch}] $low $high
+        add_track [expr {$net eq "shield" ? $body : $net}] [expr {$top + 1.0 + [lsearch $nets $net] * $track_pitch}] $low $high
     }
     set channel_top [expr {$top + 1.0 + ([llength $nets] - 1) * $track_pitch + $track_width / 2}]
 
@@ -346,9 +368,8 @@ proc cap_row {names} {
     }
 
     set nets {}
-    foreach stub $stubs {
-        set net [lindex $stub 2]
-        if {$net ni $nets} {
+    foreach net $::net_order {
+        if {[lsearch -index 2 $stubs $net] >= 0} {
             lappend nets $net
         }
     }
@@ -376,7 +397,8 @@ proc cap_row {names} {
 }
 
 # FLOORPLAN
-# The n side sits left of the axis and the p side right, mirrored; each pair's units alternate.
+# Halves that drive or sense outn sit left of the axis, their outp twins mirrored on the right; the units of
+# each matched pair alternate.
 load ota_core -silent
 set unit_count 0
 set rows_top -3.0
@@ -391,30 +413,34 @@ mos_row [concat xbtn [centroid xsrcn xsrcp $source_half] [repeat_units xtail] \
 # The input pair's well is tied to tail. A dummy at each end, tied to tail, keeps the end units' edges alike.
 mos_row [concat dummy:xinp:tail [centroid xinp xinn [lindex [units_of xinp] 4]] dummy:xinp:tail] tail
 
-set p_side {xsa1 xsa2 xsa3 xsa4 xsb1 xsb2 xsb3 xsb4}
-set n_side {xsb8 xsb7 xsb6 xsb5 xsa8 xsa7 xsa6 xsa5}
+set n_side {xsa5 xsa6 xsa7 xsa8 xsb5 xsb6 xsb7 xsb8}
+set p_side {xsb4 xsb3 xsb2 xsb1 xsa4 xsa3 xsa2 xsa1}
 set tokens {}
-foreach name [concat $p_side $n_side] {
+foreach name [concat $n_side $p_side] {
     lappend tokens switch:$name:p
 }
 mos_row $tokens vdd
 set tokens {}
-foreach name [concat $p_side $n_side] {
+foreach name [concat $n_side $p_side] {
     lappend tokens switch:$name:n
 }
 mos_row $tokens vss
-cap_row {xcap xcbp xcsp xcsn xcbn xcan}
+cap_row {xcan xcbn xcsn xcsp xcbp xcap}
 
 # TRUNKS
 # One M4 trunk for each port and for each net that joins rows, right of the rows.
 set trunk_nets {}
-dict for {net pieces} $tracks {
-    if {$net in $ports || [llength $pieces] > 1} {
+foreach net [concat $net_order $clocks] {
+    if {[dict exists $tracks $net] && ($net in $ports || [llength [dict get $tracks $net]] > 1)} {
         lappend trunk_nets $net
     }
 }
 set trunk_x [expr {$core_right + 2.0}]
-dict for {net pieces} $tracks {
+foreach net [concat $net_order $clocks] {
+    if {![dict exists $tracks $net]} {
+        continue
+    }
+    set pieces [dict get $tracks $net]
     if {$net ni $trunk_nets} {
         foreach piece $pieces {
             lassign $piece y low high
