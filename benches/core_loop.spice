@@ -84,7 +84,10 @@ echo "g_tran_p2 = $&g_tran_p2"
 
 * STATIC ANALYSES
 * P1 runs first: its .op at the slow corner fails with rshunt, which the static P2 phase needs for the nodes
-* that only capacitors and off switches touch.
+* that only capacitors and off switches touch. The held .op of the extracted core at the slow corner still
+* failed at reltol=1e-4 after some layout changes even when seeded; at 1e-3 it converges to within 0.1 uV of
+* the levels that the 1e-4 runs reached.
+option reltol=1e-3
 alter vhold dc = 1
 alter lhold_gp = 1e9
 alter lhold_gn = 1e9

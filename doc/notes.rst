@@ -162,3 +162,39 @@ Noise at the fast corner
   the fast corner's own gain, 6.9 % higher, the figure is 25.2, still over. The row is open. The P2 output
   noise of the folded cascode's NMOS sinks is the first place to look, since their gm is about 2.5 times the
   input pair's.
+
+Drawn core
+----------
+
+ota_core is drawn by ``layout/ota_core.tcl`` (``make layout``) from the kit's Magic generators. Each row of
+unit cells has its own channel of Metal3 tracks above it and its own tie ring, and M4 trunks right of the
+rows join the channels. The figures below are from ``signoff sim`` runs at typical on the extracted core
+unless a run says otherwise.
+
+Metal2 area at the ring ties
+  The first GDS failed M2.d (0.144 um2) eight times, once at each tie ring, where the via stack from the
+  ring to its supply track had a 0.34 um square Metal2 pad (0.116 um2). The pad is now 0.4 um square.
+
+Clock coupling onto one sense input
+  With the channel tracks and trunks in the order that the nets first appeared, sensep ran next to the clock
+  trunks and coupled 10 fF to each of p1, p1b, p2 and p2b, against 0.6 fF for sensen. The P2 edge, which
+  the comparator's clock shares, then moved VOUT by 0.165 trim LSB inside the comparator's kick window
+  (0.1 allowed, 0.013 on the schematic) and left -0.38 mV at 0 G. Tracks and trunks now follow one order in
+  which the CMFB's nets are mirrored about cmctl and the clocks come last, behind a supply track. The
+  coupling is 0.8 fF (sensep) and 1.25 fF (sensen) to each clock, the kick 0.028 LSB and VOUT at 0 G
+  -0.19 mV in the quick bench.
+
+Held operating points at the slow corner
+  In the core_loop bench the held P1 .op of the extracted core failed in gmin and source stepping at the
+  slow corner, and the held P2 .op ended in NaN, although the schematic's converged in seconds. With
+  ``pre_layout=0`` removed from the extracted devices the P2 .op converged too, so the core's netlist was
+  only on the edge, not wrong. The bench now seeds both analyses with .nodeset: the levels that its .ic
+  already gives, the outputs at VCM, and the sensor's mechanical nodes at rest. The seeded P1 and P2
+  operating points at slow lay within 3 uV of the schematic's. After the track order changed, the seeded
+  P1 .op failed again, so the static analyses now run at reltol=1e-3; the operating points that they reach
+  lie within 0.1 uV of those that converged at 1e-4.
+
+Schematic copies in command benches
+  The chain and trim decks ``.include cells/ota_core.spice`` and are composed with ``$SIGNOFF_NETLIST``,
+  which now holds the extracted ota_core, so the schematic definition would follow the extracted one in
+  the same deck. ``runs.compose`` drops a deck's own include of any cell that the netlist defines.
