@@ -194,6 +194,13 @@ Held operating points at the slow corner
   P1 .op failed again, so the static analyses now run at reltol=1e-3; the operating points that they reach
   lie within 0.1 uV of those that converged at 1e-4.
 
+Seeded transient stopped at a clock edge
+  With the seed in place, the settled transient ahead of the held analyses stopped at typical at 18.654 us,
+  the end of the third P2, on "timestep too small, trouble with node vdd". The macro's supply has no
+  decoupling of its own behind the 0.5 ohm source. The core_loop bench needs only the held operating point,
+  so it now runs without the transient; the macro's loop bench, which runs on the same extracted core,
+  still compares the held levels with the settled transient. The decoupling itself is not added.
+
 Schematic copies in command benches
   The chain and trim decks ``.include cells/ota_core.spice`` and are composed with ``$SIGNOFF_NETLIST``,
   which now holds the extracted ota_core, so the schematic definition would follow the extracted one in

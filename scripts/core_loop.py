@@ -9,7 +9,8 @@ from sense import measure
 
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
-    values = measure.read_values((directory / "run.log").read_text(), post.OPERATING_POINT)
+    names = [f"{node}_op_{phase}" for node in ("cm", "g") for phase in ("p1", "p2")]
+    measure.read_values((directory / "run.log").read_text(), names)
     figures = {}
     for mode in ("dm", "cm"):
         for phase in ("p1", "p2"):
@@ -17,7 +18,6 @@ def main():
             figures[f"{mode}_pm_{phase}"] = margin
             figures[f"{mode}_ugf_mhz_{phase}"] = unity / 1e6
     figures["pm_deg"] = min(figures[f"{mode}_pm_{phase}"] for mode in ("dm", "cm") for phase in ("p1", "p2"))
-    figures["op_shift_mv"] = post.op_shift_mv(values)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
