@@ -92,10 +92,9 @@ set switches {
 set ports {inp inn outp outn sensep sensen cmctl vbp vbpc vbnc vbn vcm vbcm p1 p1b p2 p2b vdd vss}
 
 # TRACK ORDER
-# Order of the tracks in every channel and of the trunks from left to right. The CMFB's nets are mirrored
-# about cmctl, so sensep and sensen see like neighbours, and the clocks come last behind a supply track. With
-# tracks in the order that the nets first appeared, sensep coupled 10 fF to each clock and sensen 0.6 fF,
-# which left 0.38 mV of output offset from the P2 edge.
+# Tracks in every channel and trunks from left to right follow this order. The CMFB's nets are mirrored about
+# cmctl and the clocks come last, behind a supply track: in the order of first use, sensep coupled 10 fF to
+# each clock and sensen 0.6 fF, and the comparator's kick window saw the P2 edge.
 set net_order {
     vss inp inn tail foldn foldp bsn bsp gcn gcp bdn bdp topn topp vbn vbnc vbp vbpc outn outp
     pta pba ptb pbb sensep vcm cmctl vbcm sensen nbb ntb nba nta vdd
@@ -109,7 +108,6 @@ set ring_width 0.6
 set row_gap 3.0           ;# ring to ring, also keeps wells of different nets apart
 set track_pitch 0.8
 set track_width 0.4
-set via_size 0.2
 
 # GEOMETRY
 proc snap {value} {
@@ -127,7 +125,7 @@ proc via {cut x y {size 0.2}} {
 }
 
 # Offsets of the kit's MOS generator, with botc 0: diffusion starts at dy, the first contact column at dx,
-# columns step by l + 0.38 and the top gate pad sits 0.14 to 0.30 um above the diffusion.
+# and columns step by l + 0.38 and the top gate pad sits 0.14 to 0.30 um above the diffusion.
 proc mos_shape {type width length fingers} {
     if {$type eq "pmos"} {
         set dx 0.31

@@ -30,7 +30,7 @@ second, so that the comparator's own offset drops out of the mean code.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45, and comes from the
+Every figure below is from the schematic (before the OTA core was drawn), simulated in ngspice 45, and comes from the
 whole run of `.ci/run` in a fresh clone of commit b672a2a on 2026-12-23. That run ended SIGNOFF OPEN: every
 row that it failed is listed with its reason in `signoff/pending`. The trim figures are over its sixteen
 Monte Carlo samples at the slow corner (1.08 V, −40 °C, ss devices, MIM and resistors at their worst case).
@@ -57,6 +57,30 @@ ran through under the next sets (one needed its fourth); see the design notes.
 | model agreement, nonlinearity, logic bench and reset, flow | | | | | open: not built |
 
 That CI run took 2764 s (46 minutes) of wall time on 8 cores, most of it in the trim Monte Carlo.
+
+## Drawn core
+
+The OTA with its CMFB (ota_core) is drawn by `layout/ota_core.tcl` from the kit's Magic device generators.
+`make layout` writes `build/layout/ota_core.gds`, and `make png` redraws the picture below from it. The input
+pair is interdigitated in common centroid with a dummy at each end, the units of every mirror pair alternate,
+the CMFB's capacitors and switches are mirrored about the vertical axis, and every row of devices has its own
+substrate or n-well tie ring. `signoff/ota_core.toml` signs the core off, and `signoff/sense.toml` simulates
+its extracted netlist in every bench of the macro.
+
+![ota_core layout](doc/ota_core.png)
+
+| Figure | Value | Run |
+|---|---|---|
+| size | 141.1 x 188.4 um (26,594 um2 by signoff) | `signoff run signoff/ota_core.toml` on 4f52863, SIGNOFF PASS in 46 s |
+| DRC, kit KLayout deck | no violation | same |
+| LVS, netgen | match: 55 MOS and 6 MIM, 19 ports | same |
+| extracted wiring capacitance | 1491 fF | same |
+| lowest loop margin, DM and CM in P1 and P2 (core_loop, at least 55 deg) | 85.95 deg tt, 86.73 slow, 85.76 fast | same, extracted core |
+| quick at tt: transfer error, sensitivity, comparator kick | -0.83 % FS, 52.91 mV/V/G, 0.028 LSB | `signoff sim signoff/sense.toml quick --corner tt`, extracted core |
+| loop at tt: DM and CM margins, held-point shift | 88.74 deg, 85.95 deg, 2.7 mV | `signoff sim signoff/sense.toml loop --corner tt`, extracted core |
+
+With `--schematic`, the same two runs gave 0.74 % FS, 52.91 mV/V/G and 0.013 LSB, and 89.18 deg, 86.81 deg and
+0.66 mV. The planted layout fault (`tests/faults/swapped_cascode_gates.patch`) is caught by LVS.
 
 The macro's blocks are in `cells/`, one subcircuit a file; `cells/sense_top.spice` joins them. The trim
 controller is `rtl/trim_ctrl.sv`; during the trim bench it runs inside ngspice through d_cosim and Icarus.
