@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout png test quick signoff ci crossings clean
+.PHONY: all build deps layout png test quick signoff ci crossings clean
 
 all: build
 
@@ -26,12 +26,15 @@ png: build/layout/ota_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ota_core.gds doc/ota_core.png
 
 # OWN TESTS
-test: build
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest
+
+test: build deps
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C rtl test
 
 # MAIN JOB
-quick:
+quick: build
 	signoff sim signoff/sense.toml quick --corner tt
 
 # SIGN-OFF
@@ -41,5 +44,22 @@ signoff: build
 
 ci: test signoff
 
-clean:
-	rm -rf build
+# CROSSINGS
+# Every run has its own folder and one core, two at a time. The benches run without mismatch, except trim,
+# which needs a sample's seed and so runs two samples.
+CROSSING_CONFIG := signoff/crossings/crossings.toml
+CROSSING_CORNERS := slow_mim_bcs fast_low_supply fast_mim_wcs
+CROSSING_BENCHES := trim chain startup settle quick cm loop noise core_gain
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench).$(corner)))
+
+crossings: build
+	@rm -rf build/crossings
+	@$(MAKE) --no-print-directory -j2 $(addprefix build/crossings/,$(addsuffix .status,$(CROSSING_RUNS)))
+	@cat build/crossings/*.status
+	@! grep -q -v ' 0$$' build/crossings/*.status
+
+build/crossings/%.status:
+	@mkdir -p build/crossings
+	@signoff sim $(CROSSING_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
+	  --samples $(if $(filter trim,$(basename $*)),2,0) \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1; echo "$* $$?" > $@

@@ -4,19 +4,22 @@ eisfall-sense core_loop: loop gains of the drawn OTA core in the macro's feedbac
 .include benches/clocks.spice
 .include benches/codes.spice
 .include cells/ota_core.spice
+.include cells/decap.spice
 .include cells/clockgen.spice
 .include cells/bias.spice
 .include cells/frontend.spice
 .include cells/gain_array.spice
 .include cells/trim_array.spice
 .include cells/comparator.spice
-.param accel=0 imbalance=0 gain=16 trim=64 swap=0
+.param accel=0 imbalance=0 trim=64 swap=0
+.include benches/gain_code.spice
 .options method=gear reltol=1e-4
 
 * MACRO
 * The blocks of sense_top placed at bench level, with probe sources between the core's outputs (xp, xn) and
 * everything that they drive (outp, outn).
 xsensor rdrv sp sn vss sensor accel={accel} imbalance={imbalance}
+xdecap vdd vss decap
 xclock p1 p2 p1i p1b p2i p2b drv drvb clk_cmp vdd vss clockgen
 xbias ibias vbp vbpc vbnc vbn vbcm vcm vdd vss bias
 xcore gn gp xp xn outp outn cmctl vbp vbpc vbnc vbn vcm vbcm p1i p1b p2i p2b vdd vss ota_core

@@ -7,13 +7,14 @@ eisfall-sense power: supply current over one settled cycle at 0 G
 .include benches/clocks.spice
 .include benches/codes.spice
 .include benches/start.spice
-.param accel=0 imbalance=0 gain=16 trim=64 swap=0
+.param accel=0 imbalance=0 trim=64 swap=0
+.include benches/gain_code.spice
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save vdd i(vsupply)
-tran 20n 18.75u
+tran 50n 18.75u
 
 * the supply source also feeds the bias current, so IBIAS*VDD is inside
 meas tran supply_current avg i(vsupply) from=12.5u to=18.75u

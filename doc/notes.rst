@@ -63,6 +63,117 @@ The output margins are thin. The boosters' offset (about 3 mV sigma, estimated) 
 At typical and fast the cascode's Vds falls below the model's Vdsat at the negative full-scale peak (0.09 V
 against 0.132 V at ff, 85 C, 1.08 V), yet full scale and half scale agree within 0.014 % in transient.
 
+Core gain against output swing
+------------------------------
+
+The model takes the core's open-loop DC gain against differential output from the core_gain bench. It holds
+ota_core in its static P2 state with the bias cell, sets cmctl by the CMFB's DC law, and puts the differential
+output at a chosen share of full scale (0.268 Vdd) with a bench-only unity feedback that acts at DC alone. The
+gain is read at 1 Hz, far below the core's first pole, with the inputs at VCM. The output load plays no part
+at that frequency, so the P2 capacitor network is left out.
+
+Figures from ``signoff sim signoff/sense.toml core_gain`` at each corner, commit 10ee15b, schematic. The
+bench has no mismatch, and both signs of output agree to the digits shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Differential output
+     - tt, 1.2 V (dB)
+     - slow, 1.08 V (dB)
+     - fast, 1.32 V (dB)
+   * - 0
+     - 71.71
+     - 72.82
+     - 70.78
+   * - +-0.5 full scale
+     - 71.66
+     - 72.79
+     - 70.70
+   * - +-0.75 full scale
+     - 71.59
+     - 72.75
+     - 70.55
+   * - +-full scale (0.322, 0.289, 0.354 V)
+     - 71.29
+     - 72.65
+     - 69.98
+   * - +-1.1 full scale
+     - 70.92
+     - 72.52
+     - 69.35
+   * - +-1.25 full scale
+     - 69.55
+     - 71.92
+     - 67.39
+
+The bench also prints cmctl at zero output: 0.214, 0.301 and 0.132 V, which are the settled levels of the
+whole-circuit transients at the three corners.
+
+Gain trim
+---------
+
+The tester measures +-5 G at 27 C and 1.2 V and sets the gain code whose sensitivity lies nearest the design
+sensitivity, which is that of the typical corner at code 16. The chain bench does the same on each corner's
+process (its MOS, MIM and resistor corners, its mismatch and seed), then runs the corner's own supply and
+temperature at the code found and compares with the typical corner. Each run is two cycles at -5 and +5 G.
+The first code tried is the one that the plain decks compute, the array's relation places the next, and the
+search ends when two adjacent codes lie on either side of the target. At the three corners it needed two
+codes, and chain took 43, 85 and 79 s of CPU time at tt, slow and fast.
+
+Figures from ``signoff sim signoff/sense.toml chain`` at each corner, commit 10ee15b, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Computed code
+     - Codes searched (mV/V/G at 27 C, 1.2 V)
+     - Code found
+     - At the corner (mV/V/G)
+     - Against typical
+   * - tt
+     - 16
+     - 16: 52.909, 17: 52.438
+     - 16
+     - 52.909
+     - 0 %
+   * - slow
+     - 8
+     - 8: 53.160, 9: 52.651
+     - 8
+     - 53.178
+     - +0.51 %
+   * - fast
+     - 25
+     - 25: 52.775, 24: 53.218
+     - 25
+     - 52.752
+     - -0.30 %
+
+One code is 0.9 % of sensitivity. At slow, codes 8 and 9 lie 0.47 % and 0.49 % from the target, so a small
+change in the circuit can move the search to 9, which the gain-code row still allows.
+
+Computed gain code three and four codes off
+  The plain decks first took the code from the MIM ratio by the gain array's relation alone, which gave 6 at
+  slow and 28 at fast. In the first chain runs, made before the macro's supply decoupling was added, the
+  search found 9 and 24 (8 and 25 once the start below was fixed), and at 27 C and 1.2 V code 6 on the slow
+  process read 2.7 % above the target and code 28 on the fast process 3.1 % below it. The cause is the reference capacitor. C_R is on-chip MIM and the sensor is not, so at the MIM
+  corners the two charges on each summing node no longer cancel, and the nodes' common mode steps by
+  -29.8 mV (wcs) and +34.0 mV (bcs) in P2. The sensor's plates then see a rotor step larger or smaller than
+  Vdd by that much, and the differential output scales with it. benches/gain_code.spice now includes this
+  plate step, with the summing nodes' common-mode capacitance fitted to those two steps
+  (2.9 pF + 5.4 pF times the MIM ratio, close to the 2.7 pF of sensor, pad and wiring and 4.9 pF of MIM
+  on each node). It gives 8 and 25, which the search finds.
+
+Search runs that had not settled
+  The transients start cmctl on a line through its settled levels at the three corners. On the slow and fast
+  processes at 27 C and 1.2 V that line is about 40 mV off, the output common mode was still 34 mV (slow
+  process) and 45 mV (fast process) off at the end of the second P1, and the differential output moved by
+  0.18 % and 0.32 % between the second and the fourth cycle. The chain bench now starts each run from the cmctl level
+  of the core_gain deck at zero output under the same header, and the second and fourth cycles then agree
+  within 0.013 %.
+
 Benches
 -------
 
@@ -118,21 +229,70 @@ Trapezoidal runs that crawl
   a plain capacitor, crawled at 3.06 us: the steps there cycled between 2 and 9 ps while the ground current
   alternated by 84 uA from point to point, which looks like the trapezoidal ringing that gear damps. In the run
   after that, with gear first and the shunt in every set, one sample's quick deck stopped under all four sets,
-  and the quick deck at typical stopped at 18.65 us with node vdd under gear at 20 ns. Two quick decks that had
-  stopped under gear with the shunt at 20 ns (and 10 ns) ran through under gear without it, as signoff's own
-  transient decks (quick, settle, cm, startup, power) had in the four whole CI runs whose logs reach the
-  verdict; a step limit of 10 ns instead of 20 ns stopped at the same instant. The command benches now try gear
-  at 20 ns without the shunt, then with it, then gear at 5 ns without and with it, and trapezoidal with the
-  shunt last. On one trim deck, with the shunt, gear at 20 ns took 444 s and trapezoidal 314 s; gear at 20 ns
-  without it took 481 s. The trim bench's samples may take 90 minutes, since one that repeats a deck twice
-  passes signoff's default 30. In the whole CI run with this order (commit b672a2a), 9 of the 54 command-bench
-  decks stopped under the first set and every one ran through under a later set, one of them under the fourth.
+  and the quick deck at typical stopped at 18.65 us with node vdd under gear at 20 ns. That fallback through
+  five sets of numerics has since been replaced by a single repeat (next entry).
 
-Held operating point at the slow corner
-  The loop and noise benches compare the DC-held operating point with the settled transient. At the slow
-  corner G's common mode in P2 sits 26 mV below the output's in the transient: C_R is on-chip MIM at its
-  +10 % corner while the sensor is not, so the two charges no longer cancel. The DC hold ties G to OUT and
-  cannot show this, so both benches miss their 10 mV check there. It is open.
+Stops just after the falling edge of P2
+  Decks still stopped with "timestep too small" ("trouble with node vdd") a few nanoseconds after P2 falls,
+  while the StrongARM resolves. Three attempts were recorded on the quick deck at the slow corner with
+  mismatch, seeds 1 to 16, run outside CI:
+
+  - Supply decoupling. The macro had no capacitance of its own on vdd behind the bench's 0.5 ohm, so it now
+    carries 95 pF of NMOS gate capacitance (cell decap), which a real supply needs for the drive and
+    comparator edges anyway. Two of 16 decks still stopped (seeds 6 and 10), and the seed-6 deck without the
+    decoupling ran through.
+  - The failing solve itself. The seed-6 deck stops at the same instant (6.1547 us) with itl4 raised to 40 or
+    100 and with maxord=2, so neither more Newton iterations nor a lower order get past it. Every change
+    that moves the trajectory before that instant lets it run through: gmin, vntol, abstol, chgtol or trtol
+    changed, or a 0 V source in series with the comparator's or the clock generator's supply. A single
+    deck that runs through after a change therefore says nothing about a remedy.
+  - A 50 ns step limit in place of 20 ns. One of 16 decks stopped (seed 12), the outputs of the other 15
+    agreed with the 20 ns runs within 2.3 uV, and a deck took 18 % less CPU time.
+
+  The step falls to 2.5e-20 s before ngspice gives up, where the node with the most capacitance (vdd) is
+  the one that fails the convergence test, so the node's name does not point at the cause. The cause is not
+  found. Every deck now runs with a 50 ns step limit; the command benches (trim and chain) repeat a stopped
+  deck once with a 20 ns limit and print the number of repeats as a figure, held by project rows of at most
+  0 that stay open in signoff/pending. The plain decks that signoff runs itself cannot repeat.
+
+Startup deck at the slow corner
+  At gain code 8, the corner's own, the startup deck at the slow corner stopped with "timestep too small" on
+  the rise of P2, at 140.7 us without the macro's decoupling and at 46.9 us with it, under the 20 ns step
+  limit that the plain decks still use. At code 16 it had run through in the whole CI run of b672a2a. A copy with a 50 ns limit ran through and settled in
+  10 cycles. As in the entry above, that says nothing about the cause. The row stays open at slow.
+
+Comparator at an exact balance
+  With C_DS at 6 pF the start-up deck at typical stopped with "timestep too small" at node vdd at 15.65 us,
+  at the P2 edge of the third cycle, and a copy with a shorter step limit ran through the same edge with vdd
+  moving by less than 1 mV. With 96 pF of kit MIM from vdd to vss in a trial copy (the macro's own decoupling,
+  entry above, came later) the typical run went through, but the slow one stopped at 49.91 us, 15 ns after P2 fell, again at node vdd. There the StrongARM's inputs were
+  equal to 0.1 mV and its latch nodes to 1 mV, since the bench at 0 G is symmetric and carries no mismatch,
+  and the stop came as the latch began to resolve from that balance. The start-up, loop and noise decks now
+  set a 1 fF sensor imbalance (0.45 mV at the output at slow) before their transient, and the start-up runs
+  go through at tt, slow and fast. quick, cm and power also run at 0 G and have not stopped.
+
+Held operating point at the MIM corners
+  The loop and noise benches compare the DC-held operating point with the settled transient. In P2, G's
+  common mode sits 27 mV below the output's at the slow corner and 36 mV above it at the fast corner: C_R is
+  on-chip MIM at its corner while the sensor is not, so the two charges no longer cancel. Holds that tied G
+  to OUT and SUM to VCM could not show this, and both benches missed their 10 mV check by 26.6 mV at slow and
+  34.6 mV at fast in the CI run of b672a2a. Each hold now has a level source in series, which the deck sets
+  to the offset that its own transient settled at in the phase under test: G less OUT, SUM less VCM, and
+  cmctl less the CMFB's DC law. The held point then lies within 0.26 mV of the settled one in both benches at
+  tt, slow and fast, and within 1 nV in differential output at +5 and -5 G (signoff sim, schematic).
+
+Small figures read as a missing unit prefix
+  signoff took the noise bench's 0.196 mV at fast, 50 times below the row's 10 mV, for a figure printed
+  without its prefix, and judged the row not measured. The loop and noise benches list op_shift_mv in
+  as_printed.
+
+Gain boosters broken in a netlist copy
+  A plain deck cannot split a net inside a cell, and the booster loops must not be broken by an element in
+  the cell. The loop bench is therefore a command bench. It copies the cells' netlist, moves the drains and
+  sources on each NMOS cascode gate net (gcn, gcp, or xota_gcn in a flat extracted core) onto a drive node
+  and every other pin of that net onto a load node, declares both global, and joins them again through the
+  deck's probe sources. The copy fails when the net is missing, ambiguous, a port, or has no MOS drain or
+  source on it.
 
 Comparator
 ----------
@@ -159,9 +319,24 @@ Noise at the fast corner
   The noise estimate is 22.7 uG/rtHz at typical and 20.7 at slow, but 26.9 at fast against 25. At 85 C with
   the MIM at bcs, beta falls to 0.225, the P1 noise sampled at G (103 uV) reaches the output 3.4 times over,
   and the P2 output noise rises to 383 uV. The bench refers the output noise with the nominal C_A; referred to
-  the fast corner's own gain, 6.9 % higher, the figure is 25.2, still over. The row is open. The P2 output
-  noise of the folded cascode's NMOS sinks is the first place to look, since their gm is about 2.5 times the
-  input pair's.
+  the fast corner's own gain, 6.9 % higher, the figure is 25.2, still over. The P2 output noise of the folded
+  cascode's NMOS sinks is the first place to look, since their gm is about 2.5 times the input pair's.
+  Those figures were taken at gain code 16. At the corner's own code (25 at fast, 8 at slow) beta is 0.243 at
+  fast, and ``signoff sim signoff/sense.toml noise`` on commit 10ee15b gives 22.7, 22.5 and 24.8 uG/rtHz at
+  typical, slow and fast. The row is met, with 0.9 % to spare at fast.
+
+  With C_DS at 4 pF the estimate was 22.7 uG/rtHz at typical and 20.7 at slow, but 26.9 at fast against 25,
+  in the CI run of b672a2a, which ran every corner at gain code 16. At 85 C with the MIM at bcs, beta fell to
+  0.225 and the P1 noise sampled at G (103 uV) reached the output 3.4 times over. At the fast corner's own
+  gain code (28) and referred with its own slope at 0 G it read 24.1. The device breakdown of that run
+  showed about 40 % of the noise power at fast to be shot noise of gate and junction leakage (the model's
+  igig, igd, igs and ibd parts), most of it from the input pair's gates and the G switches' drains into G. A
+  current into G reaches the output through C_DS and C_A as noise that falls as 1/f², so .noise counts it
+  from 100 Hz up, although the reset clears G every cycle. Its weight falls as C_DS grows, which also lowers
+  the noise sampled at G in P1 and raises beta. C_DS is now 6 pF per side (8 pF gave 20.0 at fast in a trial
+  run). The estimate is now 20.7 at typical, 21.1 at slow and 21.4 at fast, with beta 0.249, 0.236 and 0.262
+  (signoff sim noise, schematic). At fast each input device gives 8.4 uG/rtHz of it, each PMOS load 6.2, and
+  each side's NMOS sinks 7.0 (5.2 from xsinkn, 4.7 from xctln), all added in power.
 
 Drawn core
 ----------
@@ -196,10 +371,10 @@ Held operating points at the slow corner
 
 Seeded transient stopped at a clock edge
   With the seed in place, the settled transient ahead of the held analyses stopped at typical at 18.654 us,
-  the end of the third P2, on "timestep too small, trouble with node vdd". The macro's supply has no
-  decoupling of its own behind the 0.5 ohm source. The core_loop bench needs only the held operating point,
-  so it now runs without the transient; the macro's loop bench, which runs on the same extracted core,
-  still compares the held levels with the settled transient. The decoupling itself is not added.
+  the end of the third P2, on "timestep too small, trouble with node vdd", in a run without supply
+  decoupling in the macro. The core_loop bench needs only the held operating point, so it now runs without
+  the transient; the macro's loop bench, which runs on the same extracted core, still compares the held
+  levels with the settled transient.
 
 Schematic copies in command benches
   The chain and trim decks ``.include cells/ota_core.spice`` and are composed with ``$SIGNOFF_NETLIST``,

@@ -14,7 +14,7 @@ def main():
     figures = {}
     for mode in ("dm", "cm"):
         for phase in ("p1", "p2"):
-            margin, unity = post.loop_margin(directory, phase, mode)
+            margin, unity = post.injection_margin(directory, f"loop_{phase}_{mode}", 6, post.mode_combine(mode))
             figures[f"{mode}_pm_{phase}"] = margin
             figures[f"{mode}_ugf_mhz_{phase}"] = unity / 1e6
     figures["pm_deg"] = min(figures[f"{mode}_pm_{phase}"] for mode in ("dm", "cm") for phase in ("p1", "p2"))

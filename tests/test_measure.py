@@ -190,3 +190,178 @@ def test_trim_offsets_and_mean():
     assert measure.rounded_mean(39, 40) == 40
     assert measure.rounded_mean(69, 70) == 70
     assert measure.rounded_mean(127, 127) == 127
+
+
+def test_zero_g_slope_against_secant():
+    # 125.3 fF/G at 0 G against a secant of 128.6 fF/G over +-5 G
+    assert measure.zero_g_share() == pytest.approx(125.3 / 128.6, rel=2e-3)
+    secant = measure.sensitivity(measure.ideal_vout(-5, 1.08, 16), measure.ideal_vout(5, 1.08, 16), 1.08)
+    slope = measure.zero_g_slope(1.08, 16)
+    assert 1000 * slope / 1.08 == pytest.approx(secant * measure.zero_g_share(), rel=1e-6)
+    assert measure.zero_g_slope(1.08, 6, 1.1) == pytest.approx(slope, rel=0.01)
+    assert measure.zero_g_slope(1.08, 16, 1.1) == pytest.approx(slope / 1.1)
+
+
+def test_offset_in_both_referrals():
+    # 2.28 mV at 1.08 V reads 39.4 mG by the secant and 40.4 mG by the slope at 0 G
+    secant = 1.08 * 128.6e-15 / 2.4e-12
+    slope = secant * measure.zero_g_share()
+    assert measure.offset_mg(2.28e-3, secant) == pytest.approx(39.4, abs=0.1)
+    assert measure.offset_mg(2.28e-3, slope) == pytest.approx(40.4, abs=0.1)
+    assert measure.offset_mg(-2.28e-3, slope) == pytest.approx(-measure.offset_mg(2.28e-3, slope))
+
+
+def array_sensitivity(code, mim_ratio=1.0):
+    """Sensitivity of an ideal amplifier, inversely proportional to C_A."""
+    return 1e-12 / measure.feedback_cap(code, mim_ratio)
+
+
+def test_gain_code_estimate_inverts_the_array():
+    target = array_sensitivity(16)
+    assert measure.gain_code_estimate(16, target, target) == pytest.approx(16)
+    assert measure.gain_code_estimate(6, array_sensitivity(6, 1.1), target) == pytest.approx(5.89, abs=0.01)
+    assert measure.gain_code_estimate(28, array_sensitivity(28, 0.9), target) == pytest.approx(28.36, abs=0.01)
+    # a sensitivity twice the target asks for twice the capacitance, not half
+    assert measure.gain_code_estimate(16, 2 * target, target) == pytest.approx(2 * (95.214 + 16) - 95.214, abs=0.01)
+    with pytest.raises(ValueError):
+        measure.gain_code_estimate(16, -target, target)
+    with pytest.raises(ValueError):
+        measure.gain_code_estimate(16, target, 0)
+
+
+def run_search(mim_ratio, first):
+    target = array_sensitivity(16)
+    measured = {}
+    code, done = first, False
+    while not done:
+        assert code not in measured and len(measured) < 6
+        measured[code] = array_sensitivity(code, mim_ratio)
+        code, done = measure.gain_search_step(measured, target)
+    return code, sorted(measured)
+
+
+def test_gain_search_finds_the_nearest_code():
+    # MIM at +10 %: code 5.89 by the relation, so 6 is nearest and 5 closes the bracket
+    assert run_search(1.1, 6) == (6, [5, 6])
+    assert run_search(1.1, 16) == (6, [5, 6, 16])
+    assert run_search(0.9, 28) == (28, [28, 29])
+    assert run_search(1.0, 16) == (16, [16, 17])
+    # beyond the array the search ends at its end
+    assert run_search(1.3, 4) == (0, [0, 4])
+    assert run_search(0.7, 28) == (31, [28, 31])
+
+
+def test_gain_search_picks_the_nearer_of_the_pair_in_both_orders():
+    assert measure.gain_search_step({9: 1.004, 10: 0.990}, 1.0) == (9, True)
+    assert measure.gain_search_step({9: 1.010, 10: 0.996}, 1.0) == (10, True)
+    assert measure.gain_search_step({10: 0.996, 9: 1.010}, 1.0) == (10, True)
+
+
+def test_gain_search_steps_towards_the_target():
+    # too sensitive means too little C_A, so the next code is higher
+    code, done = measure.gain_search_step({16: 1.02}, 1.0)
+    assert not done and code == 18
+    code, done = measure.gain_search_step({16: 0.98}, 1.0)
+    assert not done and code == 14
+    # a guess on a measured code moves into the open interval
+    code, done = measure.gain_search_step({16: 1.001}, 1.0)
+    assert not done and code == 17
+
+
+@pytest.mark.parametrize("measured,target", [
+    ({}, 1.0),
+    ({16: 1.0, 17: 1.01}, 1.0),
+    ({16: 1.0, 17: 1.0}, 1.0),
+    ({16: -1.0}, 1.0),
+    ({32: 1.0}, 1.0),
+    ({16: 1.0}, 0.0),
+    ({16: float("nan")}, 1.0),
+])
+def test_gain_search_rejects_bad_input(measured, target):
+    with pytest.raises(ValueError):
+        measure.gain_search_step(measured, target)
+
+
+def test_plate_slope_and_sample_noise():
+    assert measure.plate_slope_f_per_g() == pytest.approx(125.3e-15, rel=2e-3)
+    assert measure.sample_noise_v(0.1e-3, 0.25, 0.3e-3) == pytest.approx(math.hypot(0.3e-3, 0.3e-3))
+    assert measure.sample_noise_v(0.1e-3, 0.5, 0.0) == pytest.approx(0.1e-3)
+    with pytest.raises(ValueError):
+        measure.sample_noise_v(0.1e-3, 0.0, 0.3e-3)
+
+def noise_summary(entries):
+    """An ASCII raw file of ngspice's integrated noise holding the given vectors."""
+    lines = ["Title: noise", "Plotname: Integrated Noise", "Flags: real",
+             f"No. Variables: {len(entries)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\tv({name})\tvoltage" for k, name in enumerate(entries)]
+    values = list(entries.values())
+    lines += ["Values:", f" 0\t{values[0]:.15e}"] + [f"\t{value:.15e}" for value in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
+SOURCES = {
+    # a compiled MOS: its head entry repeats one source and must not count
+    "onoise_total_n.xcore.xota.xinp.nsg13_lv_pmos": 4e-6,
+    "onoise_total_n.xcore.xota.xinp.nsg13_lv_pmos_idid": 4e-6,
+    "onoise_total_n.xcore.xota.xinp.nsg13_lv_pmos_igs": 3e-6,
+    # plain resistors, at the top and inside a cell, and a switch with a single entry
+    "onoise_total_rsupply": 12e-6,
+    "onoise_total_rsupply_thermal": 12e-6,
+    "onoise_total_rsupply_1overf": 0.0,
+    "onoise_total_r.xfront.rwire_sp": 2e-6,
+    "onoise_total_r.xfront.rwire_sp_thermal": 2e-6,
+    "onoise_total_shold_gp": 1e-6,
+}
+HEADS = ("onoise_total_n.xcore.xota.xinp.nsg13_lv_pmos", "onoise_total_rsupply", "onoise_total_r.xfront.rwire_sp")
+
+
+def summary_with_total(sources):
+    total = math.sqrt(sum(value ** 2 for name, value in sources.items() if name not in HEADS))
+    return {"onoise_total": total, "inoise_total": 1.0, **sources}, total
+
+
+def test_device_noise_sums_each_device_sources():
+    entries, total = summary_with_total(SOURCES)
+    vectors = measure.read_noise_summary(noise_summary(entries))
+    assert vectors["onoise_total_rsupply_thermal"] == pytest.approx(12e-6)
+    powers = measure.device_noise(vectors, total)
+    assert powers == pytest.approx({"xcore.xota.xinp": 25e-12, "rsupply": 144e-12, "xfront.rwire_sp": 4e-12,
+                                    "shold_gp": 1e-12})
+    with pytest.raises(ValueError):
+        measure.device_noise(vectors, 2 * total)
+
+
+def test_noise_summary_fails_on_garbled_input():
+    entries, total = summary_with_total(SOURCES)
+    text = noise_summary(entries)
+    with pytest.raises(ValueError):
+        measure.read_noise_summary(text.replace("No. Variables: 11", "No. Variables: 12"))
+    with pytest.raises(ValueError):
+        measure.read_noise_summary(text.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(ValueError):
+        measure.read_noise_summary(text.replace("2.000000000000000e-06", "2.0e-0x"))
+    with pytest.raises(ValueError):
+        measure.read_noise_summary("onoise_total = 1\n")
+    del entries["onoise_total_rsupply_thermal"]
+    with pytest.raises(ValueError):
+        measure.device_noise(measure.read_noise_summary(noise_summary(entries)), total)
+
+
+def test_noise_parts_add_up_to_the_density():
+    sens = 0.0642
+    p1 = {"a": (20e-6) ** 2, "b": (10e-6) ** 2}
+    p2 = {"b": (300e-6) ** 2, "c": (100e-6) ** 2}
+    parts = measure.noise_parts_ug(p1, 0.25, p2, sens, 160e3)
+    whole = measure.noise_density_ug(math.sqrt(sum(p1.values())), 0.25, math.sqrt(sum(p2.values())), sens, 160e3)
+    assert math.sqrt(sum(value ** 2 for value in parts.values())) == pytest.approx(whole)
+    # P1 noise at G counts three times over at beta = 0.25
+    assert parts["a"] == pytest.approx(1e6 * 60e-6 / sens / math.sqrt(80e3))
+    assert parts["c"] == pytest.approx(1e6 * 100e-6 / sens / math.sqrt(80e3))
+    with pytest.raises(ValueError):
+        measure.noise_parts_ug(p1, 0, p2, sens, 160e3)
+
+
+def test_device_label():
+    assert measure.device_label("n.xcore.xota.xinp.nsg13_lv_pmos") == "xcore.xota.xinp"
+    assert measure.device_label("r.xfront.rwire_sp") == "xfront.rwire_sp"
+    assert measure.device_label("rsupply") == "rsupply"

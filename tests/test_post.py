@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +16,8 @@ def ideal_quick_values(vdd):
     for label, accel in post.ACCELS.items():
         values[f"vout_{label}"] = measure.ideal_vout(accel, vdd, 16)
         values[f"kick_{label}"] = 0.0
+    values["corner_code"] = 16.0
+    values["corner_mim"] = 1.0
     return values
 
 
@@ -28,10 +31,23 @@ def test_quick_known_answers():
     values["vout_p5"] *= -2
     assert post.quick(values, 1.2)["transfer_err_pct"] == pytest.approx(-200)
     values = ideal_quick_values(1.2)
-    lsb = 1.2 * post.TRIM_UNIT / measure.feedback_cap(16)
+    lsb = 1.2 * measure.TRIM_UNIT / measure.feedback_cap(16)
     values["kick_p5"] = -0.2 * lsb
     values["kick_m5"] = 0.1 * lsb
     assert post.quick(values, 1.2)["kick_lsb"] == pytest.approx(0.2)
+
+
+def test_quick_at_a_corner_code():
+    values = {f"vout_{label}": measure.ideal_vout(accel, 1.08, 6, mim_ratio=1.1) for label, accel in post.ACCELS.items()}
+    values.update({f"kick_{label}": 0.0 for label in post.ACCELS}, corner_code=6.0, corner_mim=1.1)
+    figures = post.quick(values, 1.08)
+    assert figures["gain_code"] == 6
+    assert figures["transfer_err_pct"] == pytest.approx(0, abs=1e-9)
+    values["corner_code"] = 16.0
+    assert abs(post.quick(values, 1.08)["transfer_err_pct"]) > 3
+    values["corner_code"] = 6.4
+    with pytest.raises(ValueError):
+        post.quick(values, 1.08)
 
 
 def test_power_and_cm():
@@ -41,43 +57,100 @@ def test_power_and_cm():
     assert post.common_mode(levels, 1.2)["error_mv"] == pytest.approx(30)
 
 
-def write_loop(directory, phase, mode, loop_gain):
-    """wrdata files of an ideal loop: the voltage injection returns -T, the current return is huge."""
-    sign = -1 if mode == "dm" else 1
+def injection_rows(f, t, injection, sign=None):
+    """Vectors of an ideal break: the voltage injection returns -T, the current return is huge."""
+    if injection == "v":
+        y = 1 / (1 + t)
+        x = y - 1
+        return [x, y, 0] if sign is None else [x, sign * x, y, sign * y, 0, 0]
+    probe = -(1 - 1e-9)
+    return [0, 0, probe] if sign is None else [0, 0, 0, 0, probe, sign * probe]
+
+
+def write_break(directory, stem, loop_gain, sign=None):
+    directory.mkdir(parents=True, exist_ok=True)
     for injection in ("v", "i"):
         rows = []
         for f, t in loop_gain:
-            if injection == "v":
-                y = 1 / (1 + t)
-                x = y - 1
-                vectors = [x, sign * x, y, sign * y, 0, 0]
-            else:
-                probe = -(1 - 1e-9)
-                vectors = [0, 0, 0, 0, probe, sign * probe]
             fields = []
-            for v in vectors:
+            for v in injection_rows(f, t, injection, sign):
                 v = complex(v)
                 fields += [f"{f:.9e}", f"{v.real:.9e}", f"{v.imag:.9e}"]
             rows.append(" ".join(fields))
-        (directory / f"loop_{phase}_{mode}_{injection}.txt").write_text("\n".join(rows) + "\n")
+        (directory / f"{stem}_{injection}.txt").write_text("\n".join(rows) + "\n")
 
 
-def test_loop_figures_pick_the_lower_margin(tmp_path):
-    freqs = [10 ** (2 + k / 40) for k in range(281)]
-    fast = [(f, 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e6))) for f in freqs]
-    slow = [(f, 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 3e6))) for f in freqs]
-    write_loop(tmp_path, "p1", "dm", fast)
-    write_loop(tmp_path, "p2", "dm", slow)
-    write_loop(tmp_path, "p1", "cm", slow)
-    write_loop(tmp_path, "p2", "cm", fast)
-    values = {name: 0.4 for name in post.OPERATING_POINT}
-    values["g_op_p2"] = 0.415
-    figures = post.loop(values, 1.2, tmp_path)
-    assert figures["pm_deg"] == pytest.approx(figures["dm_pm_p1"])
-    assert figures["cm_pm_deg"] == pytest.approx(figures["cm_pm_p2"])
-    assert figures["dm_pm_p1"] < figures["dm_pm_p2"]
-    assert 50 < figures["pm_deg"] < 54
-    assert figures["op_shift_mv"] == pytest.approx(15)
+FREQS = [10 ** (2 + k / 40) for k in range(281)]
+WIDE = [(f, 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e6))) for f in FREQS]      # about 52 degrees
+NARROW = [(f, 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 3e6))) for f in FREQS]    # about 72.4 degrees
+
+
+def write_states(root, worse):
+    """Every break of every state on the narrow loop, except the ones named in worse, which get the wide one."""
+    folders = {}
+    for state, phases in post.LOOP_STATES.items():
+        folders[state] = root / state
+        for phase in phases:
+            for kind, sign in (("dm", -1), ("cm", 1), ("bn", None), ("bp", None)):
+                gain = WIDE if (state, phase, kind) in worse else NARROW
+                write_break(folders[state], f"loop_{phase}_{kind}", gain, sign)
+    return folders
+
+
+def held_values(shift=None):
+    values = {state: {name: 0.4 for name in post.loop_names(state)} for state in post.LOOP_STATES}
+    if shift:
+        state, name, value = shift
+        values[state][name] = value
+    return values
+
+
+@pytest.mark.parametrize("worse, name, picked", [
+    ({("z", "p1", "dm")}, "pm_deg", "dm_pm_p1"),
+    ({("p5", "p2", "dm")}, "pm_deg", "dm_pm_p2_p5"),
+    ({("z", "p2", "cm")}, "cm_pm_deg", "cm_pm_p2"),
+    ({("m5", "p2", "cm")}, "cm_pm_deg", "cm_pm_p2_m5"),
+    ({("z", "p1", "bn")}, "booster_pm_deg", "booster_n_pm_p1"),
+    ({("m5", "p2", "bp")}, "booster_pm_deg", "booster_p_pm_p2_m5"),
+])
+def test_loop_figures_pick_the_lowest_margin(tmp_path, worse, name, picked):
+    figures = post.loop(held_values(), write_states(tmp_path, worse))
+    assert figures[name] == pytest.approx(figures[picked])
+    assert 50 < figures[name] < 54
+    others = [key for key in ("pm_deg", "cm_pm_deg", "booster_pm_deg") if key != name]
+    assert all(71 < figures[key] < 74 for key in others)
+
+
+def test_loop_booster_sign_and_files(tmp_path):
+    folders = write_states(tmp_path, set())
+    # a booster whose loop is positive feedback at low frequency fails
+    write_break(folders["z"], "loop_p2_bn", [(f, -t) for f, t in NARROW])
+    with pytest.raises(ValueError):
+        post.loop(held_values(), folders)
+    folders = write_states(tmp_path / "again", set())
+    (folders["p5"] / "loop_p2_bp_i.txt").unlink()
+    with pytest.raises(OSError):
+        post.loop(held_values(), folders)
+
+
+@pytest.mark.parametrize("shift, expected", [
+    (("z", "g_op_p2", 0.415), 15),
+    (("p5", "cm_tran_p2", 0.392), 8),
+    (("m5", "g_op_p2", 0.37), 30),
+])
+def test_loop_op_shift_is_the_largest_in_any_state(tmp_path, shift, expected):
+    folders = write_states(tmp_path, set())
+    values = held_values(shift)
+    assert post.loop(values, folders)["op_shift_mv"] == pytest.approx(expected)
+    # a smaller shift in another state does not hide it, in either order
+    other = "m5" if shift[0] != "m5" else "z"
+    values[other][f"cm_op_p2"] = 0.4 + 0.5e-3
+    assert post.loop(values, folders)["op_shift_mv"] == pytest.approx(expected)
+
+
+def test_loop_names_per_state():
+    assert "cm_op_p1" in post.loop_names("z") and "vout_tran_p2" in post.loop_names("z")
+    assert "cm_op_p1" not in post.loop_names("p5") and "g_tran_p2" in post.loop_names("m5")
 
 
 def test_main_fails_on_missing_or_garbled_log(tmp_path):
@@ -112,6 +185,17 @@ def test_typical_header():
     assert "wcs" not in typical and "-40" not in typical
     with pytest.raises(ValueError):
         runs.typical_header(HEADER.replace(".temp -40\n", ""))
+
+
+def test_tester_header_moves_only_temperature_and_supply():
+    tester = runs.tester_header(HEADER)
+    assert ".temp 27" in tester and ".param vdd=1.2" in tester
+    assert "mos_ss" in tester and "res_wcs" in tester and "cap_wcs" in tester and "seed=3" in tester
+    assert "-40" not in tester and "1.08" not in tester
+    with pytest.raises(ValueError):
+        runs.tester_header(HEADER.replace(".param vdd=1.08\n", ""))
+    with pytest.raises(ValueError):
+        runs.tester_header(HEADER + ".temp 85\n")
 
 
 def test_compose_keeps_title_first(tmp_path):
@@ -159,8 +243,65 @@ def test_trim_search_rejects_a_wrong_sequence():
         trim.search(values, 1.2)
 
 
-def test_fallback_sets_numerics_and_needs_its_lines():
-    deck = "t\n.options method=gear reltol=1e-4\n.control\n  tran 20n 18.75u\n.endc\n"
-    assert runs.OPTIONS.search(deck) and runs.TRAN.search(deck)
+def test_trim_carries_follow_the_seed():
+    picked = {trim.carry_for(seed) for seed in range(1, 17)}
+    assert picked == set(trim.CARRIES)
+    assert trim.carry_for(1) != trim.carry_for(2)
+    # a balance half a code past 63 sits between codes 63 and 64
+    assert trim.CARRIES["63/64"] == 63.5 and trim.CARRIES["31/32"] == 31.5 and trim.CARRIES["95/96"] == 95.5
+
+
+def test_repeat_needs_its_tran_line():
+    assert runs.TRAN.search("t\n.control\n  tran 50n 18.75u\n.endc\n")
     with pytest.raises(ValueError):
+        runs.run_with_repeat("t\n.control\ntran 20n 1u\n.endc\n", Path("/nonexistent"), "x")
+
         runs.run_with_fallback("t\n.control\ntran 20n 1u\n.endc\n", Path("/nonexistent"), "x")
+
+
+def noise_raw(entries):
+    lines = ["Title: noise", "Plotname: Integrated Noise", f"No. Variables: {len(entries)}", "No. Points: 1",
+             "Variables:"] + [f"\t{k}\tv({name})\tvoltage" for k, name in enumerate(entries)]
+    values = list(entries.values())
+    return "\n".join(lines + ["Values:", f" 0\t{values[0]:.15e}"] + [f"\t{v:.15e}" for v in values[1:]]) + "\n"
+
+
+def noise_case(directory, code=28.0, mim=0.9):
+    pair, load = "n.xcore.xota.xinp.nsg13_lv_pmos", "n.xcore.xota.xsrcp.nsg13_lv_pmos"
+    p1 = {"onoise_total": 60e-6, f"onoise_total_{pair}": 1.0, f"onoise_total_{pair}_idid": 60e-6}
+    p2 = {"onoise_total": 500e-6, f"onoise_total_{pair}": 1.0, f"onoise_total_{pair}_idid": 300e-6,
+          f"onoise_total_{load}": 1.0, f"onoise_total_{load}_idid": 400e-6}
+    (directory / "noise_p1.raw").write_text(noise_raw(p1))
+    (directory / "noise_p2.raw").write_text(noise_raw(p2))
+    values = {name: 0.46 for name in post.OPERATING_POINT}
+    values.update(p1_rms_at_g=60e-6, p2_rms_out=500e-6, beta_p2=0.25, corner_code=code, corner_mim=mim)
+    return values
+
+
+def test_noise_is_referred_with_the_corner_slope(tmp_path):
+    values = noise_case(tmp_path)
+    figures = post.noise(values, 1.32, tmp_path)
+    slope = measure.zero_g_slope(1.32, 28, 0.9)
+    total = math.hypot(3 * 60e-6, 500e-6)
+    assert figures["density_ug"] == pytest.approx(1e6 * total / slope / math.sqrt(80e3))
+    assert figures["gain_code"] == 28
+    # the input pair's P1 part counts three times over; the loads have only a P2 part
+    pair = figures["part_xcore_xota_xinp_ug"]
+    assert pair == pytest.approx(1e6 * math.hypot(180e-6, 300e-6) / slope / math.sqrt(80e3))
+    assert figures["part_xcore_xota_xsrcp_ug"] == pytest.approx(1e6 * 400e-6 / slope / math.sqrt(80e3))
+    assert math.hypot(pair, figures["part_xcore_xota_xsrcp_ug"]) == pytest.approx(figures["density_ug"])
+    typical = post.noise(noise_case(tmp_path, 16.0, 1.0), 1.32, tmp_path)["density_ug"]
+    assert typical / figures["density_ug"] == pytest.approx(slope / measure.zero_g_slope(1.32, 16, 1.0))
+
+
+def test_noise_fails_on_a_bad_code_or_summary(tmp_path):
+    with pytest.raises(ValueError):
+        post.noise(noise_case(tmp_path, 28.4), 1.32, tmp_path)
+    values = noise_case(tmp_path)
+    values["p2_rms_out"] = 400e-6
+    with pytest.raises(ValueError):
+        post.noise(values, 1.32, tmp_path)
+    values = noise_case(tmp_path)
+    (tmp_path / "noise_p1.raw").unlink()
+    with pytest.raises(OSError):
+        post.noise(values, 1.32, tmp_path)

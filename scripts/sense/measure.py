@@ -10,6 +10,9 @@ FAR_UM = 13.5
 UM_PER_G = 0.218 * 18.47e-9 * 9.80665 * 1e6     # spring compliance times m*g, 39.49 nm/G
 FULL_SCALE_G = 5.0
 
+# TRIM
+TRIM_UNIT = 2.544e-15
+
 # AMPLIFIER
 CA_NOMINAL = 2.40e-12
 CA_FIXED = 0.86
@@ -25,15 +28,44 @@ def plate_caps(accel_g, imbalance=0.0):
     return c1, c2
 
 
-def feedback_cap(gain_code):
+def feedback_cap(gain_code, mim_ratio=1.0):
+    """C_A at a gain code, with every MIM scaled by the corner's area ratio."""
     if not 0 <= gain_code < 2 ** GAIN_BITS:
         raise ValueError(f"gain code {gain_code} outside the array")
-    return CA_NOMINAL * (CA_FIXED + CA_ARRAY * gain_code / (2 ** GAIN_BITS - 1))
+    if mim_ratio <= 0:
+        raise ValueError("MIM ratio must be positive")
+    return mim_ratio * CA_NOMINAL * (CA_FIXED + CA_ARRAY * gain_code / (2 ** GAIN_BITS - 1))
 
 
-def ideal_vout(accel_g, vdd, gain_code, imbalance=0.0):
+def ideal_vout(accel_g, vdd, gain_code, imbalance=0.0, mim_ratio=1.0):
     c1, c2 = plate_caps(accel_g, imbalance)
-    return vdd * (c1 - c2) / feedback_cap(gain_code)
+    return vdd * (c1 - c2) / feedback_cap(gain_code, mim_ratio)
+
+
+def zero_g_share():
+    """Slope of C1 - C2 at 0 G over its secant across -5 to +5 G, from the plate geometry alone."""
+    step = 1e-4
+    slope = (plate_difference(step) - plate_difference(-step)) / (2 * step)
+    secant = (plate_difference(FULL_SCALE_G) - plate_difference(-FULL_SCALE_G)) / (2 * FULL_SCALE_G)
+    return slope / secant
+
+
+def plate_difference(accel_g):
+    c1, c2 = plate_caps(accel_g)
+    return c1 - c2
+
+
+def plate_slope_f_per_g():
+    """Slope of C1 - C2 at 0 G in farads per G."""
+    step = 1e-4
+    return (plate_difference(step) - plate_difference(-step)) / (2 * step)
+
+
+def zero_g_slope(vdd, gain_code, mim_ratio=1.0):
+    """Ideal output volts per G at 0 G."""
+    step = 1e-4
+    return (ideal_vout(step, vdd, gain_code, mim_ratio=mim_ratio)
+            - ideal_vout(-step, vdd, gain_code, mim_ratio=mim_ratio)) / (2 * step)
 
 
 def worst(values):
@@ -44,10 +76,11 @@ def worst(values):
     return max(values, key=abs)
 
 
-def transfer_error_pct(vout_by_g, vdd, gain_code):
+def transfer_error_pct(vout_by_g, vdd, gain_code, mim_ratio=1.0):
     """Worst error of VOUT against Vdd*(C1-C2)/C_A, as a percentage of full scale."""
-    full_scale = ideal_vout(FULL_SCALE_G, vdd, gain_code)
-    return worst(100 * (v - ideal_vout(g, vdd, gain_code)) / full_scale for g, v in vout_by_g.items())
+    full_scale = ideal_vout(FULL_SCALE_G, vdd, gain_code, mim_ratio=mim_ratio)
+    return worst(100 * (v - ideal_vout(g, vdd, gain_code, mim_ratio=mim_ratio)) / full_scale
+                 for g, v in vout_by_g.items())
 
 
 def sensitivity(vout_minus, vout_plus, vdd):
@@ -61,6 +94,44 @@ def deviation_pct(value, reference):
     if reference == 0:
         raise ValueError("reference is zero")
     return 100 * (value / reference - 1)
+
+
+def gain_code_estimate(gain_code, sens, target):
+    """Code, not rounded, whose C_A brings a sensitivity measured at gain_code to the target, by the array's relation."""
+    if sens <= 0 or target <= 0:
+        raise ValueError("sensitivities must be positive")
+    fixed = CA_FIXED / CA_ARRAY * (2 ** GAIN_BITS - 1)
+    return (fixed + gain_code) * sens / target - fixed
+
+
+def gain_search_step(sens_by_code, target):
+    """Next gain code to measure and whether the search is done; once done, the code nearest the target.
+
+    Sensitivity falls as the code rises. The search is done when two adjacent codes straddle the target, or an
+    end of the array is measured on the far side of it."""
+    if not sens_by_code:
+        raise ValueError("no measured gain code")
+    codes = sorted(sens_by_code)
+    for code in codes:
+        feedback_cap(code)
+        if not sens_by_code[code] > 0:
+            raise ValueError(f"sensitivity at gain code {code} is not positive")
+    for low, high in zip(codes, codes[1:]):
+        if sens_by_code[high] >= sens_by_code[low]:
+            raise ValueError(f"sensitivity does not fall from gain code {low} to {high}")
+    if target <= 0:
+        raise ValueError("target must be positive")
+
+    above = [code for code in codes if sens_by_code[code] >= target]
+    below = [code for code in codes if sens_by_code[code] < target]
+    lowest, highest = (max(above) if above else -1), (min(below) if below else 2 ** GAIN_BITS)
+    if highest - lowest == 1:
+        pair = [code for code in (lowest, highest) if code in sens_by_code]
+        return min(pair, key=lambda code: (abs(sens_by_code[code] - target), code)), True
+
+    nearest = min(codes, key=lambda code: abs(sens_by_code[code] - target))
+    guess = round(gain_code_estimate(nearest, sens_by_code[nearest], target))
+    return max(lowest + 1, min(highest - 1, guess)), False
 
 
 def settle_error_pct(pairs):
@@ -94,10 +165,26 @@ def noise_density_ug(p1_rms_at_g, beta, p2_rms_out, sens_v_per_g, clock_hz):
     """Input-referred electronic noise in uG/rtHz, all noise folded into 0 to fs/2.
 
     P1 noise sampled on C_DS reaches the output through (1/beta - 1); P2 output noise adds in power."""
+    total = sample_noise_v(p1_rms_at_g, beta, p2_rms_out)
+    return 1e6 * total / abs(sens_v_per_g) / math.sqrt(clock_hz / 2)
+
+
+def sample_noise_v(p1_rms_at_g, beta, p2_rms_out):
+    """Rms noise of one output sample, P1 and P2 parts in power."""
     if not 0 < beta <= 1:
         raise ValueError("beta must lie in (0, 1]")
-    total = math.hypot(p1_rms_at_g * (1 / beta - 1), p2_rms_out)
-    return 1e6 * total / abs(sens_v_per_g) / math.sqrt(clock_hz / 2)
+    return math.hypot(p1_rms_at_g * (1 / beta - 1), p2_rms_out)
+
+
+def noise_parts_ug(p1_at_g, beta, p2_out, sens_v_per_g, clock_hz):
+    """Each device's share of noise_density_ug, from its noise power at G in P1 and at the output in P2.
+
+    The shares add in power to the whole density."""
+    if not 0 < beta <= 1:
+        raise ValueError("beta must lie in (0, 1]")
+    scale = 1e6 / abs(sens_v_per_g) / math.sqrt(clock_hz / 2)
+    return {device: scale * math.sqrt(p1_at_g.get(device, 0) * (1 / beta - 1) ** 2 + p2_out.get(device, 0))
+            for device in set(p1_at_g) | set(p2_out)}
 
 
 def offset_mg(vout_mean, sens_v_per_g):
@@ -202,3 +289,58 @@ def mean_offset_mg(vouts, sens_v_per_g):
 
 def rounded_mean(first, second):
     return (first + second + 1) >> 1
+
+
+# NOISE SUMMARIES
+def read_noise_summary(text):
+    """Vectors of an ASCII raw file of ngspice's integrated noise, one point each."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        stop = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError("not an ASCII raw file") from None
+    if points != 1:
+        raise ValueError(f"{points} points, expected one")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", line.split()[1]) for line in lines[start:stop]]
+    fields = " ".join(lines[stop + 1:]).split()
+    if len(names) != count or len(fields) != count + 1 or fields[0] != "0":
+        raise ValueError(f"{len(names)} names and {len(fields) - 1} values for {count} vectors")
+    return dict(zip(names, (float(field) for field in fields[1:])))
+
+
+def device_label(name):
+    """An instance path from ngspice's noise name: n.xcore.xota.xinp.nsg13_lv_pmos reads xcore.xota.xinp."""
+    segments = name.split(".")
+    if len(segments) > 1 and len(segments[0]) == 1:
+        kind = segments.pop(0)
+        if kind == "n" and len(segments) > 1 and segments[-1].startswith("n"):
+            segments.pop()      # the compiled model inside a PDK subcircuit
+    return ".".join(segments)
+
+
+def device_noise(vectors, total):
+    """Output noise power of each device, summed over its own sources; the sum must give the total."""
+    prefix = "onoise_total_"
+    if "onoise_total" not in vectors:
+        raise ValueError("no onoise_total in the noise summary")
+    if not math.isclose(vectors["onoise_total"], total, rel_tol=1e-4):
+        raise ValueError("noise summary's total differs from the printed one")
+    names = sorted(name[len(prefix):] for name in vectors if name.startswith(prefix))
+    # a device's own entry heads its sources; compiled models fill it with one of them, so it is not used
+    heads = {name for name, following in zip(names, names[1:]) if following.startswith(name + "_")}
+    powers = {}
+    for name in names:
+        if name in heads:
+            continue
+        device = name
+        while "_" in device and device not in heads:
+            device = device.rsplit("_", 1)[0]
+        device = device if device in heads else name
+        label = device_label(device)
+        powers[label] = powers.get(label, 0) + vectors[prefix + name] ** 2
+    if not powers or not math.isclose(math.sqrt(sum(powers.values())), total, rel_tol=0.01):
+        raise ValueError("device noise does not add up to the total")
+    return powers
