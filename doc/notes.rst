@@ -380,3 +380,12 @@ Schematic copies in command benches
   The chain and trim decks ``.include cells/ota_core.spice`` and are composed with ``$SIGNOFF_NETLIST``,
   which now holds the extracted ota_core, so the schematic definition would follow the extracted one in
   the same deck. ``runs.compose`` drops a deck's own include of any cell that the netlist defines.
+
+Loop and noise benches on the extracted core
+  On the benches of 93dbf04 (holds at the settled levels, booster breaks, decap cell), the loop bench's held
+  .op of the extracted core fails in gmin and source stepping, in P2 of the 0 G state at typical and in P1 at
+  slow, and the bench prints no figure. Running its static analyses at reltol=1e-3 with core_loop's .nodeset
+  in the shared top let the 0 G state through at both corners, but the seeded -5 G transient at typical then
+  stopped at 18.75 us on "trouble with node vdd" and the +5 G .op at slow failed, so neither change is kept.
+  The noise bench's post stops at typical with "device noise does not add up to the total" on the extracted
+  core's flat device names. Both are open in signoff/pending.

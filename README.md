@@ -71,16 +71,16 @@ its extracted netlist in every bench of the macro.
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 141.1 x 188.4 um (26,594 um2 by signoff) | `signoff run signoff/ota_core.toml` on 4f52863, SIGNOFF PASS in 46 s |
+| size | 141.1 x 188.4 um (26,594 um2 by signoff) | `signoff run signoff/ota_core.toml` on 334fc59, SIGNOFF PASS in 91 s |
 | DRC, kit KLayout deck | no violation | same |
 | LVS, netgen | match: 55 MOS and 6 MIM, 19 ports | same |
 | extracted wiring capacitance | 1491 fF | same |
-| lowest loop margin, DM and CM in P1 and P2 (core_loop, at least 55 deg) | 85.95 deg tt, 86.73 slow, 85.76 fast | same, extracted core |
-| quick at tt: transfer error, sensitivity, comparator kick | -0.83 % FS, 52.91 mV/V/G, 0.028 LSB | `signoff sim signoff/sense.toml quick --corner tt`, extracted core |
-| loop at tt: DM and CM margins, held-point shift | 88.74 deg, 85.95 deg, 2.7 mV | `signoff sim signoff/sense.toml loop --corner tt`, extracted core |
+| lowest loop margin, DM and CM in P1 and P2 (core_loop, at least 55 deg) | 85.95 deg tt, 86.64 slow, 85.92 fast | same, extracted core |
+| quick at tt: transfer error, sensitivity, comparator kick | -0.82 % FS, 52.91 mV/V/G, 0.027 LSB | `signoff sim signoff/sense.toml quick --corner tt` on 334fc59, extracted core, 81 s |
 
-With `--schematic`, the same two runs gave 0.74 % FS, 52.91 mV/V/G and 0.013 LSB, and 89.18 deg, 86.81 deg and
-0.66 mV. The planted layout fault (`tests/faults/swapped_cascode_gates.patch`) is caught by LVS.
+With `--schematic` the same quick run gave 0.74 % FS, 52.91 mV/V/G and 0.012 LSB in 48 s. On the extracted core
+the macro's loop and noise benches print no figure yet (see `signoff/pending`). The planted layout fault
+(`tests/faults/swapped_cascode_gates.patch`) is caught by LVS.
 
 The macro's blocks are in `cells/`, one subcircuit a file; `cells/sense_top.spice` joins them. The trim
 controller is `rtl/trim_ctrl.sv`; during the trim bench it runs inside ngspice through d_cosim and Icarus.
