@@ -453,3 +453,55 @@ gain code that the plain decks compute is the one the search finds. What the run
 
 The quick bench's transfer error against Vdd*(C1 - C2)/C_A at the corner's code (3.6, 3.8 and 1.8 %) is
 held only at typical. At the MIM corners it carries the plate step that the gain code makes up for.
+
+Drawn core
+----------
+
+ota_core is drawn by ``layout/ota_core.tcl`` (``make layout``) from the kit's Magic generators. Each row of
+unit cells has its own channel of Metal3 tracks above it and its own tie ring, and M4 trunks right of the
+rows join the channels. The figures below are from ``signoff sim`` runs at typical on the extracted core
+unless a run says otherwise.
+
+Metal2 area at the ring ties
+  The first GDS failed M2.d (0.144 um2) eight times, once at each tie ring, where the via stack from the
+  ring to its supply track had a 0.34 um square Metal2 pad (0.116 um2). The pad is now 0.4 um square.
+
+Clock coupling onto one sense input
+  With the channel tracks and trunks in the order that the nets first appeared, sensep ran next to the clock
+  trunks and coupled 10 fF to each of p1, p1b, p2 and p2b, against 0.6 fF for sensen. The P2 edge, which
+  the comparator's clock shares, then moved VOUT by 0.165 trim LSB inside the comparator's kick window
+  (0.1 allowed, 0.013 on the schematic) and left -0.38 mV at 0 G. Tracks and trunks now follow one order in
+  which the CMFB's nets are mirrored about cmctl and the clocks come last, behind a supply track. The
+  coupling is 0.8 fF (sensep) and 1.25 fF (sensen) to each clock, the kick 0.028 LSB and VOUT at 0 G
+  -0.19 mV in the quick bench.
+
+Held operating points at the slow corner
+  In the core_loop bench the held P1 .op of the extracted core failed in gmin and source stepping at the
+  slow corner, and the held P2 .op ended in NaN, although the schematic's converged in seconds. With
+  ``pre_layout=0`` removed from the extracted devices the P2 .op converged too, so the core's netlist was
+  only on the edge, not wrong. The bench now seeds both analyses with .nodeset: the levels that its .ic
+  already gives, the outputs at VCM, and the sensor's mechanical nodes at rest. The seeded P1 and P2
+  operating points at slow lay within 3 uV of the schematic's. After the track order changed, the seeded
+  P1 .op failed again, so the static analyses now run at reltol=1e-3; the operating points that they reach
+  lie within 0.1 uV of those that converged at 1e-4.
+
+Seeded transient stopped at a clock edge
+  With the seed in place, the settled transient ahead of the held analyses stopped at typical at 18.654 us,
+  the end of the third P2, on "timestep too small, trouble with node vdd", in a run without supply
+  decoupling in the macro. The core_loop bench needs only the held operating point, so it now runs without
+  the transient; the macro's loop bench, which runs on the same extracted core, still compares the held
+  levels with the settled transient.
+
+Schematic copies in command benches
+  The chain and trim decks ``.include cells/ota_core.spice`` and are composed with ``$SIGNOFF_NETLIST``,
+  which now holds the extracted ota_core, so the schematic definition would follow the extracted one in
+  the same deck. ``runs.compose`` drops a deck's own include of any cell that the netlist defines.
+
+Loop and noise benches on the extracted core
+  On the benches of 93dbf04 (holds at the settled levels, booster breaks, decap cell), the loop bench's held
+  .op of the extracted core fails in gmin and source stepping, in P2 of the 0 G state at typical and in P1 at
+  slow, and the bench prints no figure. Running its static analyses at reltol=1e-3 with core_loop's .nodeset
+  in the shared top let the 0 G state through at both corners, but the seeded -5 G transient at typical then
+  stopped at 18.75 us on "trouble with node vdd" and the +5 G .op at slow failed, so neither change is kept.
+  The noise bench's post stops at typical with "device noise does not add up to the total" on the extracted
+  core's flat device names. Both are open in signoff/pending.
