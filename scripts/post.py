@@ -1,5 +1,6 @@
 """Figures of a bench from the raw values its deck printed in $SIGNOFF_DIR/run.log."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -137,6 +138,7 @@ def noise(values, vdd, directory):
     for phase, total in (("p1", values["p1_rms_at_g"]), ("p2", values["p2_rms_out"])):
         vectors = measure.read_noise_summary((directory / f"noise_{phase}.raw").read_text())
         parts[phase] = measure.device_noise(vectors, total)
+        figures[f"parts_{phase}_pct"] = 100 * math.sqrt(sum(parts[phase].values())) / total
     densities = measure.noise_parts_ug(parts["p1"], beta, parts["p2"], slope, CLOCK_HZ)
     for device, density in sorted(densities.items(), key=lambda item: -item[1])[:NOISE_PARTS]:
         figures[f"part_{device.replace('.', '_')}_ug"] = density
