@@ -505,3 +505,11 @@ Loop and noise benches on the extracted core
   stopped at 18.75 us on "trouble with node vdd" and the +5 G .op at slow failed, so neither change is kept.
   The noise bench's post stops at typical with "device noise does not add up to the total" on the extracted
   core's flat device names. Both are open in signoff/pending.
+  Part of that was the loop bench's cell list, which lacked the decap cell that its top places. With it,
+  ``signoff sim signoff/sense.toml loop`` on the merged design measures at typical (88.7 deg, CM 85.9 deg,
+  booster 77.7 deg, held point 0.12 mV) and at slow (90.2, 84.0, 76.7 deg, 0.11 mV). At fast the +5 G deck's
+  initial operating point fails in gmin and source stepping, and those rows stay open at fast.
+  The noise bench measures at all three corners (20.3 uG/rtHz at typical, 20.7 at fast). Its device
+  breakdown parsed correctly but the parts of the extracted core add up to 2 to 7 % above the total, against
+  1 % or less on the schematic, for a reason not found; the bench prints the ratio (parts_p1_pct,
+  parts_p2_pct) and fails only past 20 %.

@@ -96,16 +96,12 @@ reasons in `signoff/pending`, which CI prints.
 
 ## Use
 
-The chip machine image provides ngspice, Icarus Verilog and signoff. On a fresh machine, set-up is:
-
-    python3 -m pip install pytest
-    make build
-
-The main job, the whole circuit at −5, 0 and +5 G at the typical corner, printing VOUT at each point and the
-sensitivity:
+The chip machine image provides ngspice, Icarus Verilog, Magic, Netgen, KLayout and signoff. After cloning,
+the main job (the whole circuit at −5, 0 and +5 G at the typical corner, printing VOUT at each point, the
+sensitivity and the comparator kick) builds what it needs and runs with:
 
     make quick
 
-The tests, which CI runs through `.ci/run`:
+The tests, which `.ci/run` calls and which install what they need (pytest), run with:
 
     make ci
