@@ -503,9 +503,8 @@ Loop and noise benches on the extracted core
   slow, and the bench prints no figure. Running its static analyses at reltol=1e-3 with core_loop's .nodeset
   in the shared top let the 0 G state through at both corners, but the seeded -5 G transient at typical then
   stopped at 18.75 us on "trouble with node vdd" and the +5 G .op at slow failed, so neither change is kept.
-  The noise bench's post stops at typical with "device noise does not add up to the total" on the extracted
-  core's flat device names. Both are open in signoff/pending.
-  Part of that was the loop bench's cell list, which lacked the decap cell that its top places. With it,
+  The noise bench's post stopped at typical with "device noise does not add up to the total".
+  Part of the loop failure was the loop bench's cell list, which lacked the decap cell that its top places. With it,
   ``signoff sim signoff/sense.toml loop`` on the merged design measures at typical (88.7 deg, CM 85.9 deg,
   booster 77.7 deg, held point 0.12 mV) and at slow (90.2, 84.0, 76.7 deg, 0.11 mV). At fast the +5 G deck's
   initial operating point fails in gmin and source stepping, and those rows stay open at fast.
