@@ -30,33 +30,57 @@ second, so that the comparator's own offset drops out of the mean code.
 
 ## Results
 
-Every figure below is from the schematic (before the OTA core was drawn), simulated in ngspice 45, and comes from the
-whole run of `.ci/run` in a fresh clone of commit b672a2a on 2026-12-23. That run ended SIGNOFF OPEN: every
-row that it failed is listed with its reason in `signoff/pending`. The trim figures are over its sixteen
-Monte Carlo samples at the slow corner (1.08 V, −40 °C, ss devices, MIM and resistors at their worst case).
-In that run 9 of the 54 decks of the command benches (chain and trim) stopped under their first numerics and
-ran through under the next sets (one needed its fourth); see the design notes.
+Every figure below comes from the whole run of `.ci/run` in a fresh clone of commit 76a924c on 2026-12-23,
+simulated in ngspice 45. The OTA core is the extracted layout in every bench; every other block is schematic.
+That run ended SIGNOFF FAIL only because the rows below marked "no value" were not yet in `signoff/pending`;
+the commits after it list them, with their reasons, and change nothing else that CI runs. The trim figures are
+over the Monte Carlo samples at the slow corner (1.08 V, −40 °C, ss devices, MIM and resistors at their worst
+case) that gave a value. Each corner runs at its own gain code (16 at tt, 8 at slow, 25 at fast).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typical: VOUT against Vdd·(C1−C2)/C_A, worst of −5, 0, +5 G | ±3 % FS | 0.74 % | | | met |
-| sensitivity, against typical, gain code 16 (untrimmed) | ±3 % | 0 (52.9 mV/V/G) | −6.70 % | +7.80 % | open: gain-trim search not built |
-| settling at the end of P2, full scale | ≤ 0.1 % | 0.010 % | 0.008 % | 0.011 % | met |
-| phase margin, lower of P1 and P2 | ≥ 55° | 89.2° | 90.7° | 88.8° | met |
-| CM loop phase margin | ≥ 55° | 86.8° | 88.4° | 86.3° | met |
-| output CM error, ends of P1 and P2 | ≤ 50 mV | 2.3 mV | 2.0 mV | 3.3 mV | met |
-| start-up from a supply ramp | ≤ 20 cycles | 9 | 10 | 8 | met |
-| offset before trim, Monte Carlo at slow, worst | ≤ 1270 mG | | 825 mG | | met in 16 of 16 samples |
-| offset after trim, Monte Carlo at slow, worst | ≤ 40 mG | | 30.7 mG | | met in 16 of 16 samples (1.7 to 30.7 mG) |
-| trim converged, every sample | 1 | | 1 | | met in 16 of 16 samples |
-| noise, estimate from .noise, folded to fs/2 | ≤ 25 uG/rtHz | 22.7 | 20.7 | 26.9 | open at fast |
-| noise, stretch | ≤ 15 uG/rtHz | 22.7 | 20.7 | 26.9 | stretch, unmet |
-| supply power | ≤ 150 uW | 71.0 uW | | | met |
-| comparator kick (own row), VOUT ±50 ns about the decision | ≤ 0.1 LSB | 0.013 LSB | | | met |
-| held operating point of loop and noise benches (own rows) | ≤ 10 mV | 0.7 mV | 26.6 mV | 34.6 mV | open at slow and fast |
+| function_typical: VOUT against Vdd·(C1−C2)/C_A, worst of −5, 0, +5 G | ±3 % FS | −0.82 % | | | met |
+| sensitivity, gain trimmed at 27 °C and 1.2 V, against typical | ±3 % | 0 | no value | −0.29 % | open at slow: the search deck stopped on both runs |
+| settling at the end of P2, full scale | ≤ 0.1 % | 0.009 % | 0.006 % | 0.030 % | met |
+| phase margin, worst of P1, P2 at 0 G and P2 at ±5 G | ≥ 55° | 88.7° | 90.2° | no value | open at fast: the +5 G deck's operating point fails |
+| CM loop phase margin | ≥ 55° | 85.9° | 84.0° | no value | open at fast, as above |
+| booster loop margin (own row) | ≥ 55° | 77.7° | 76.7° | no value | open at fast, as above |
+| output CM error, ends of P1 and P2 | ≤ 50 mV | 4.1 mV | 3.1 mV | 6.2 mV | met |
+| start-up from a supply ramp | ≤ 20 cycles | 8 | 9 | 7 | met |
+| offset before trim, Monte Carlo at slow, worst | ≤ 1270 mG | | 830 mG | | 12 of 16 samples gave a value, all met |
+| offset after trim, Monte Carlo at slow, worst of +100, −100 fF and one carry | ≤ 40 mG | | 28.0 mG | | 12 of 16 samples gave a value (5.0 to 28.0 mG) |
+| trim converged, every sample | 1 | | 1 | | 12 of 16 samples gave a value |
+| noise, estimate from .noise, folded to fs/2, slope at 0 G | ≤ 25 uG/rtHz | 20.3 | 20.9 | 20.7 | met |
+| noise, stretch | ≤ 15 uG/rtHz | 20.3 | 20.9 | 20.7 | stretch, unmet |
+| supply power | ≤ 150 uW | 71.5 uW | | | met |
+| comparator kick (own row), VOUT ±50 ns about the decision | ≤ 0.1 LSB | 0.027 LSB | | | met |
+| held operating point of the loop and noise benches (own rows) | ≤ 10 mV | 0.12 / 0.10 mV | 0.11 / 0.11 mV | – / 0.10 mV | met but the loop bench at fast |
+| repeated decks of start-up, chain and trim (own rows) | 0 | 0 / 0 / | 0 / no value / 7 of 16 samples | 0 / 0 / | open: the cause of the stops is not found |
+| drawn core: core_loop_margin, DRC, LVS, layout fault | ≥ 55° | 85.95° | 86.64° | 85.92° | met, SIGNOFF PASS |
 | model agreement, nonlinearity, logic bench and reset, flow | | | | | open: not built |
 
-That CI run took 2764 s (46 minutes) of wall time on 8 cores, most of it in the trim Monte Carlo.
+In 7 of the 16 Monte Carlo samples a trim deck or the amplifier's noise deck stopped with "timestep too
+small" or a failed operating point, and in 4 of them it stopped again on its repeat. The design notes record the three
+attempts to find the cause.
+
+That CI run took 1964 s (32.7 minutes) of wall time on 8 cores, over the 30 minutes aimed at. The CPU minutes
+by bench, from the run folders' times, were:
+
+| Bench | CPU minutes | Budget |
+|---|---|---|
+| trim (16 samples) | 177 | 140 |
+| loop | 21 | |
+| startup | 7.4 | |
+| chain | 5.5 | |
+| cm | 3.2 | |
+| settle | 2.6 | |
+| noise | 2.1 | |
+| quick | 1.1 | |
+| power | 0.3 | |
+| everything but trim, with ota_core's DRC, LVS, extraction and core_loop (about 1.5) | 45 | 70 |
+
+The extracted core runs about 1.5 times slower than the schematic, which takes the trim Monte Carlo over its
+budget.
 
 ## Drawn core
 
