@@ -102,8 +102,8 @@ its extracted netlist in every bench of the macro.
 | lowest loop margin, DM and CM in P1 and P2 (core_loop, at least 55 deg) | 85.95 deg tt, 86.64 slow, 85.92 fast | same, extracted core |
 | quick at tt: transfer error, sensitivity, comparator kick | -0.82 % FS, 52.91 mV/V/G, 0.027 LSB | `signoff sim signoff/sense.toml quick --corner tt` on 334fc59, extracted core, 81 s |
 
-With `--schematic` the same quick run gave 0.74 % FS, 52.91 mV/V/G and 0.012 LSB in 48 s. On the extracted core
-the macro's loop and noise benches print no figure yet (see `signoff/pending`). The planted layout fault
+With `--schematic` the same quick run gave 0.74 % FS, 52.91 mV/V/G and 0.012 LSB in 48 s. In the whole CI run the
+loop bench on the extracted core measured at tt and slow but not at fast (see `signoff/pending`). The planted layout fault
 (`tests/faults/swapped_cascode_gates.patch`) is caught by LVS.
 
 The macro's blocks are in `cells/`, one subcircuit a file; `cells/sense_top.spice` joins them. The trim
