@@ -1,6 +1,7 @@
 eisfall-sense comparator noise: the track-and-hold's sampled noise and the StrongARM's integration noise
 .param vcm_nominal={0.35*vdd}
-.options method=gear reltol=1e-4
+* ngspice's .noise does not run on the KLU solver that the macro's other decks use, so this deck takes Sparse.
+.options method=gear reltol=1e-4 sparse
 
 * The inputs sit at the output common mode on noiseless sources, so that only the comparator's own devices
 * are counted; the amplifier's noise is the noise bench's. A 1 mV input lets the transient decide cleanly.

@@ -21,9 +21,9 @@ iprobe_n 0 outn dc 0 ac 0
 
 * DC CLOSURE
 * Bench-only holds close each output to its own G, SUM to VCM, and cmctl to a node that follows the CMFB's
-* DC law: a switch, open through the transient, in series with a level source and an inductor. The decks close
-* the switches, raise the inductors from 1 kH to 1 GH, noiseless and open above 100 Hz, and set each level
-* source to the offset that their own transient settled at in the phase under test, for .op, .ac and .noise.
+* DC law: a switch, open through the transient, in series with a level source and an inductor. The held decks
+* close the switches, raise the inductors from 1 kH to 1 GH, noiseless and open above 100 Hz, and set each level
+* source to the offset that their transient settled at in the phase under test, for .op, .ac and .noise.
 * Each source reads as the held node less its reference. With the inductors in the transient, the fast corner
 * stopped at its third clock edge. 1 fF on each hold node keeps it from floating while its switch is open;
 * without it the typical transient stopped at its first step.

@@ -261,6 +261,49 @@ Stops just after the falling edge of P2
   deck once with a 20 ns limit and print the number of repeats as a figure, held by project rows of at most
   0 that stay open in signoff/pending. The plain decks that signoff runs itself cannot repeat.
 
+NaN at the stop, and a first cycle that stops
+  In the whole CI run of 4ae4b30 the chain's search deck at code 9 at the slow corner stopped on both its runs
+  at 3.1526 us, 0.6 ns into the first rise of P2, under the 50 and the 20 ns step limit alike. A copy that runs
+  only to 3.3 us at +5 G stops there in 6 s, which made a fourth attempt at the cause cheap. What it showed:
+
+  - With ngspice's debug output on, every Newton iteration after that point leaves node vdd at NaN, so the
+    step falls to 6e-20 s because the solution is not a number, not because it moves. The KLU solver in place
+    of Sparse stops at the same instant with the same NaN, so the linear solver is not the source.
+  - With floating-point traps on invalid operations (a preloaded library that counts each trapping
+    instruction and steps past it), the kit's PSP model raises about 600,000 invalid operations in those
+    3.15 us at a few fixed instructions, and the poly resistor model a few tens of thousands. No instruction
+    traps only near the stop, so the NaN is most likely one that the model makes routinely and that reaches
+    the matrix at that one bias. Single-device decks of each MOS kind (dummy, decap, on-switch at zero Vds,
+    a DC sweep of all four terminals) raise none, so the device and bias that do it are not found.
+  - Removing any one block (decoupling, comparator, gain array, trim array), or changing trtol or chgtol,
+    runs through, as the earlier attempts found.
+
+  The cause stays unfound. Two changes came out of it: the repeat of a stopped deck now also sets trtol from
+  7 to 5, which moves the steps through the edges from the first one on (the code-9 deck runs through with
+  it under both solvers, to -0.316453 and 0.315443 V at -5 and +5 G), and every deck of the macro runs on the
+  KLU solver, whose trim deck took 216 s of CPU against Sparse's 245 s with the 40 cycle outputs within
+  0.3 uV (sample 12 of that run).
+
+Held operating point from the default guess
+  In the same run the amplifier's noise deck of three slow Monte Carlo samples (1, 2 and 14) failed its P1
+  .op in gmin stepping, source stepping and the transient ramp, on both runs, since the repeat changed only
+  the transient, and the loop bench's +5 G deck at fast failed its P2 .op the same way. Newton started from
+  zero volts at every node. A .nodeset on the held nodes alone (OUT, G, SUM and cmctl, at the levels of the
+  deck's own transient) mended sample 1 and the +5 G deck, but the -5 G deck at fast still failed. With a
+  .nodeset on every node from the transient's end of the phase it converged (-0.347717 V against
+  -0.347716 V in the transient), and with those of the clock generator and the comparator left out it did
+  not: their latches have two stable states, and some of their nodes see only capacitors and open switches
+  in the static phases.
+
+  The loop and noise benches are now commands. Each runs its transient, which writes every vector at its
+  end, and then one held deck for each phase, with a .nodeset on every node at its level at the end of that
+  phase. Even so the P1 .op of slow sample 2 and the P2 .op at 0 G at fast failed, and whether an .op fails
+  changes by chance with the options, as the transient stops do: a 10 Gohm shunt from every node (rshunt)
+  mended sample 2 and broke the +5 G deck at fast, 100 Gohm mended both failures, and 1 Gohm broke the 0 G
+  deck. A held deck whose .op fails is therefore repeated once with a 100 Gohm shunt, and the benches print
+  their repeats. With nodesets, .op on the KLU solver stopped with "out of memory", so the held decks run on
+  Sparse, which .noise needs anyway.
+
 Startup deck at the slow corner
   At gain code 8, the corner's own, the startup deck at the slow corner stopped with "timestep too small" on
   the rise of P2, at 140.7 us without the macro's decoupling and at 46.9 us with it, under a 20 ns step

@@ -1,20 +1,20 @@
 """Command bench: margins of the differential, common-mode and gain-booster loops at 0 G and at full scale.
 
-Each gain booster's loop is broken at its output in a copy of the cells' netlist, so the cells themselves
-carry no bench element."""
+Each state runs its transient, then one held deck for each phase that it measures. Each gain booster's loop is
+broken at its output in a copy of the cells' netlist, so the cells themselves carry no bench element."""
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import post
-from sense import measure, netlist, runs
+from sense import held, measure, netlist, runs
 
 PARAMS = ".param accel=0 imbalance=0 trim=64 swap=0"
-PHASES = "set phases = ( 1 2 )"
 BOOSTERS = {"n": "gcn", "p": "gcp"}     # NMOS cascode gate nets that the boosters drive
 CORE_INCLUDE = ".include cells/ota_core.spice\n"
-STATES = {"z": (0, PHASES), "p5": (5, "set phases = ( 2 )"), "m5": (-5, "set phases = ( 2 )")}
+STATES = {"z": 0, "p5": 5, "m5": -5}
 
 
 def broken_cells(text):
@@ -32,11 +32,23 @@ def own_core(template, cells):
     return template
 
 
-def state_deck(template, accel, phases):
-    for line in (PARAMS, PHASES):
-        if template.count(line) != 1:
-            raise ValueError(f"loop deck lacks the line '{line}'")
-    return template.replace(PARAMS, PARAMS.replace("accel=0", f"accel={accel}")).replace(PHASES, phases)
+def state_deck(template, accel):
+    if template.count(PARAMS) != 1:
+        raise ValueError(f"loop deck lacks the line '{PARAMS}'")
+    return template.replace(PARAMS, PARAMS.replace("accel=0", f"accel={accel}"))
+
+
+def state_run(name, accel, template, static, header, cells, directory):
+    transient = runs.compose(state_deck(template, accel), header, cells)
+    phases = post.LOOP_STATES[name]
+    _, states = held.settled_states(transient, directory, name, phases)
+    values = {}
+    for phase in phases:
+        values.update(held.transient_figures(states[phase], phase))
+        deck = held.held_deck(transient, static, states[phase], phase, directory / name)
+        log = held.run_held(deck, directory, f"{name}_{phase}")
+        values.update(measure.read_values(log, [f"{node}_op_{phase}" for node in ("cm", "g", "vout")]))
+    return values
 
 
 def main():
@@ -45,15 +57,17 @@ def main():
     copy = directory / "cells_loop.spice"
     copy.write_text(broken_cells(text))
     template = own_core(Path("benches/loop.spice").read_text(), text)
+    static = Path("benches/loop_static.spice").read_text()
 
-    values, folders = {}, {}
-    for state, (accel, phases) in STATES.items():
-        deck = runs.compose(state_deck(template, accel, phases), header, str(copy))
-        log = runs.run(deck, directory, state)
-        values[state] = measure.read_values(log, post.loop_names(state))
-        folders[state] = directory / state
+    # the three states run at once, each in its own folders and ngspice processes
+    with ThreadPoolExecutor(max_workers=len(STATES)) as pool:
+        futures = {name: pool.submit(state_run, name, accel, template, static, header, str(copy), directory)
+                   for name, accel in STATES.items()}
+        values = {name: future.result() for name, future in futures.items()}
+    folders = {name: directory / name for name in STATES}
     for name, value in post.loop(values, folders).items():
         print(f"{name} = {value:.6g}")
+    print(f"repeated_decks = {len(runs.repeated)}")
 
 
 if __name__ == "__main__":

@@ -145,28 +145,19 @@ def noise(values, vdd, directory):
     return figures
 
 
-OPERATING_POINT = [f"{node}_{kind}_{phase}" for node in ("cm", "g") for kind in ("op", "tran") for phase in ("p1", "p2")]
-
 BENCHES = {
     "quick": (quick, [f"{kind}_{label}" for kind in ("vout", "kick") for label in ACCELS] + ["corner_code", "corner_mim"]),
     "cm": (common_mode, [f"cm_{phase}_{label}" for phase in ("p1", "p2") for label in ACCELS]),
     "power": (power, ["supply_current", "supply_voltage"]),
     "settle": (settle, [f"{kind}_{label}" for kind in ("vend", "vfinal") for label in ("m5", "p5")]),
-    "noise": (noise, OPERATING_POINT + ["p1_rms_at_g", "p2_rms_out", "beta_p2", "corner_code", "corner_mim"]),
     "startup": (startup, [f"cm_c{cycle}" for cycle in range(STARTUP_CYCLES)]),
 }
 
 
-NEEDS_FILES = (noise,)
-
-
 def figures(bench, log, vdd):
-    """A bench's figures from the log of its deck; the noise bench also reads the files beside it."""
+    """A bench's figures from the log of its deck."""
     compute, names = BENCHES[bench]
-    values = measure.read_values(log.read_text(), names)
-    if compute in NEEDS_FILES:
-        return compute(values, vdd, log.parent)
-    return compute(values, vdd)
+    return compute(measure.read_values(log.read_text(), names), vdd)
 
 
 def main(argv):

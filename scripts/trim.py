@@ -1,14 +1,17 @@
 """Command bench: one Monte Carlo sample of the offset trim at 0 G, at +100 fF, at -100 fF and at one carry.
 
 Short .noise runs of the amplifier and the comparator's track-and-hold size the noise that each decision sees;
-each imbalance then runs the trim deck, in which the controller runs in ngspice. Every deck shares the
+each imbalance then runs the trim deck, in which the controller runs in ngspice. The three trim decks run at
+once, each in its own folder and ngspice process, so a sample ends in the time of one. Every deck shares the
 sample's header, so their mismatch draw is the same."""
 
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import noise
 from sense import measure, runs
 
 CYCLES = 20
@@ -39,16 +42,15 @@ def carry_for(seed):
 
 
 def noise_sigma(header, netlist, directory):
-    """Per-decision noise at the output: the amplifier's sample noise and the track-and-hold's, in power."""
-    amplifier = runs.compose(Path("benches/noise.spice").read_text(), header, netlist)
-    values = measure.read_values(runs.run_with_repeat(amplifier, directory, "noise_amplifier"),
-                                 ["p1_rms_at_g", "beta_p2", "p2_rms_out"])
+    """Per-decision noise at the output (the amplifier's sample noise and the track-and-hold's, in power), and
+    the corner's MIM ratio as the amplifier's deck computed it."""
+    values = noise.amplifier_noise(header, netlist, directory / "noise_amplifier")
     amplifier_v = measure.sample_noise_v(values["p1_rms_at_g"], values["beta_p2"], values["p2_rms_out"])
     comparator = runs.compose(Path("benches/comparator_noise.spice").read_text(), header, netlist)
     comparator_v = measure.read_values(runs.run(comparator, directory, "noise_comparator"), ["comparator_rms"])["comparator_rms"]
     print(f"noise_amplifier_mv = {1000 * amplifier_v:.6g}")
     print(f"noise_comparator_mv = {1000 * comparator_v:.6g}")
-    return math.hypot(amplifier_v, comparator_v)
+    return math.hypot(amplifier_v, comparator_v), values["corner_mim"]
 
 
 def main():
@@ -58,7 +60,7 @@ def main():
     if IMBALANCE_LINE not in template:
         raise ValueError("trim deck has no imbalance line to set")
 
-    sigma = noise_sigma(header, netlist, directory)
+    sigma, mim = noise_sigma(header, netlist, directory)
     names = [f"{kind}_c{cycle}" for kind in ("vout", "code", "swap") for cycle in range(CYCLES)]
     names += ["corner_code", "corner_mim"]
 
@@ -69,16 +71,18 @@ def main():
     # the stator level that gives sigma at the output, set from the nominal C_A; the sample's own C_A follows
     level = sigma * measure.feedback_cap(16) / (math.sqrt(2) * measure.plate_caps(0.0)[0])
     print(f"noise_out_mv = {1000 * sigma:.6g}")
-    results = {label: trim_run(label, imbalance, level) for label, imbalance in (("pos", 100e-15), ("neg", -100e-15))}
+    carry = carry_for(seed)
+    imbalances = {"pos": 100e-15, "neg": -100e-15, "carry": (CARRIES[carry] - 64) * measure.TRIM_UNIT * mim}
+    with ThreadPoolExecutor(max_workers=len(imbalances)) as pool:
+        futures = {label: pool.submit(trim_run, label, imbalance, level) for label, imbalance in imbalances.items()}
+        results = {label: future.result() for label, future in futures.items()}
+    if any(not math.isclose(values["corner_mim"], mim, rel_tol=1e-9) for values in results.values()):
+        raise ValueError("the trim decks and the amplifier's deck compute different MIM ratios")
 
     # slope at 0 G from the two imbalances before the searches, against the plates' own slope
     slope = ((results["pos"][f"vout_c{BEFORE}"] - results["neg"][f"vout_c{BEFORE}"]) / 200e-15
              * measure.plate_slope_f_per_g())
     print(f"slope_mv_per_g = {1000 * slope:.6g}")
-
-    mim = results["pos"]["corner_mim"]
-    carry = carry_for(seed)
-    results["carry"] = trim_run("carry", (CARRIES[carry] - 64) * measure.TRIM_UNIT * mim, level)
     print(f"carry = {carry}")
 
     before, after, codes = [], [], []

@@ -1,4 +1,5 @@
 import math
+import struct
 import sys
 from pathlib import Path
 
@@ -365,3 +366,34 @@ def test_device_label():
     assert measure.device_label("n.xcore.xota.xinp.nsg13_lv_pmos") == "xcore.xota.xinp"
     assert measure.device_label("r.xfront.rwire_sp") == "xfront.rwire_sp"
     assert measure.device_label("rsupply") == "rsupply"
+
+
+def binary_raw(names, rows, flags="real"):
+    header = ["Title: t", "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    payload = struct.pack(f"<{len(names) * len(rows)}d", *[value for row in rows for value in row])
+    return ("\n".join(header) + "\nBinary:\n").encode() + payload
+
+
+def test_binary_raw_state_interpolates_between_points():
+    names = ["time", "v(outp)", "v(n.xm1#gp)", "i(vdd)", "v(xdut.q)"]
+    rows = [(0.0, 0.1, 9.0, 1.0, 0.0), (1e-6, 0.3, 9.0, 2.0, 1.2), (3e-6, 0.7, 9.0, 3.0, 1.2)]
+    found_names, found_rows = measure.read_binary_raw(binary_raw(names, rows))
+    assert found_names == names and found_rows[1] == rows[1]
+    state = measure.state_at(found_names, found_rows, 2e-6)
+    # nodes only, internal device nodes and currents left out
+    assert state == pytest.approx({"outp": 0.5, "xdut.q": 1.2})
+    assert measure.state_at(found_names, found_rows, 0.25e-6)["outp"] == pytest.approx(0.15)
+    with pytest.raises(ValueError):
+        measure.state_at(found_names, found_rows, 4e-6)
+
+
+def test_binary_raw_that_is_short_or_complex_fails():
+    names, rows = ["time", "v(a)"], [(0.0, 1.0), (1e-6, 2.0)]
+    with pytest.raises(ValueError):
+        measure.read_binary_raw(binary_raw(names, rows)[:-8])
+    with pytest.raises(ValueError):
+        measure.read_binary_raw(binary_raw(names, rows, flags="complex"))
+    with pytest.raises(ValueError):
+        measure.read_binary_raw(b"Title: t\nValues:\n0 1\n")

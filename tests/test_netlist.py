@@ -52,12 +52,26 @@ def test_break_fails_where_it_cannot_tell(text, net):
 def test_loop_bench_states_need_their_lines():
     import loop
     template = (ROOT / "benches" / "loop.spice").read_text()
-    deck = loop.state_deck(template, 5, "set phases = ( 2 )")
-    assert ".param accel=5 imbalance=0 trim=64 swap=0" in deck and "set phases = ( 2 )" in deck
+    assert ".param accel=5 imbalance=0 trim=64 swap=0" in loop.state_deck(template, 5)
     with pytest.raises(ValueError):
-        loop.state_deck(template.replace(loop.PARAMS, ".param accel=0 imbalance=0"), 5, "set phases = ( 2 )")
-    with pytest.raises(ValueError):
-        loop.state_deck(template.replace(loop.PHASES, ""), 5, "set phases = ( 2 )")
+        loop.state_deck(template.replace(loop.PARAMS, ".param accel=0 imbalance=0"), 5)
+
+
+def test_held_deck_guesses_every_node_and_sets_the_levels():
+    from sense import held
+    template = (ROOT / "benches" / "loop.spice").read_text()
+    static = (ROOT / "benches" / "loop_static.spice").read_text()
+    state = {"outp": 0.5, "outn": 0.3, "gp": 0.45, "gn": 0.35, "sump": 0.41, "sumn": 0.39, "vcm": 0.4,
+             "vbcm": 0.2, "cmctl": 0.25, "xdut.xcomp.q": 1.2}
+    deck = held.held_deck(template, static, state, "p2", Path("/runs/p5"))
+    assert ".nodeset v(xdut.xcomp.q)=1.2\n" in deck and ".nodeset v(outp)=0.5\n" in deck
+    assert "set p1_level = 0\nset p2_level = 1\n" in deck and "set out_dir = /runs/p5\n" in deck
+    # G less OUT on each side, SUM less VCM, cmctl less the CMFB's DC law
+    assert "set level_gp = -0.05\n" in deck and "set level_gn = 0.05\n" in deck
+    assert "set level_sp = 0.01\n" in deck and "set level_sn = -0.01\n" in deck
+    assert "set level_cm = 0.05\n" in deck
+    assert deck.count(".control") == 1 and "tran 50n" not in deck and "\nop\n" in deck
+    assert deck.count(held.SOLVER) == 1 and held.REPEAT_SOLVER not in deck
 
 
 def test_loop_bench_drops_its_core_where_the_cells_bring_one():

@@ -256,7 +256,10 @@ def test_repeat_needs_its_tran_line():
     with pytest.raises(ValueError):
         runs.run_with_repeat("t\n.control\ntran 20n 1u\n.endc\n", Path("/nonexistent"), "x")
 
-        runs.run_with_fallback("t\n.control\ntran 20n 1u\n.endc\n", Path("/nonexistent"), "x")
+
+def test_repeat_deck_changes_step_and_trtol_only():
+    deck = "t\n.options method=gear\n.control\n  tran 50n 18.75u\n.endc\n"
+    assert runs.repeat_deck(deck) == "t\n.options method=gear\n.options trtol=5\n.control\n  tran 20n 18.75u\n.endc\n"
 
 
 def noise_raw(entries):
@@ -273,7 +276,7 @@ def noise_case(directory, code=28.0, mim=0.9):
           f"onoise_total_{load}": 1.0, f"onoise_total_{load}_idid": 400e-6}
     (directory / "noise_p1.raw").write_text(noise_raw(p1))
     (directory / "noise_p2.raw").write_text(noise_raw(p2))
-    values = {name: 0.46 for name in post.OPERATING_POINT}
+    values = {f"{node}_{kind}_{phase}": 0.46 for node in ("cm", "g") for kind in ("op", "tran") for phase in ("p1", "p2")}
     values.update(p1_rms_at_g=60e-6, p2_rms_out=500e-6, beta_p2=0.25, corner_code=code, corner_mim=mim)
     return values
 

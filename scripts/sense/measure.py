@@ -2,6 +2,7 @@
 
 import math
 import re
+import struct
 
 # SENSOR
 PLATE = 2.5e-12     # eps*A in F*um: 2 pF at a 1.25 um gap
@@ -309,6 +310,46 @@ def read_noise_summary(text):
     if len(names) != count or len(fields) != count + 1 or fields[0] != "0":
         raise ValueError(f"{len(names)} names and {len(fields) - 1} values for {count} vectors")
     return dict(zip(names, (float(field) for field in fields[1:])))
+
+
+def read_binary_raw(data):
+    """Vector names and rows of a real transient in ngspice's binary raw format."""
+    marker = b"Binary:\n"
+    split = data.find(marker)
+    if split < 0:
+        raise ValueError("not a binary raw file")
+    lines = data[:split].decode().splitlines()
+    try:
+        if next(line for line in lines if line.startswith("Flags:")).split(":")[1].strip() != "real":
+            raise ValueError("raw file is not real")
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError("raw file header is not readable") from None
+    names = [line.split()[1] for line in lines[start:start + count]]
+    payload = data[split + len(marker):]
+    if len(names) != count or names[0] != "time" or len(payload) != 8 * count * points:
+        raise ValueError(f"{len(payload)} bytes for {count} vectors of {points} points")
+    values = struct.unpack(f"<{count * points}d", payload)
+    return names, [values[row * count:(row + 1) * count] for row in range(points)]
+
+
+def state_at(names, rows, at):
+    """Every node voltage at time at, interpolated between the two points around it."""
+    times = [row[0] for row in rows]
+    if not times[0] <= at <= times[-1]:
+        raise ValueError(f"{at} s lies outside the run")
+    after = next(index for index, time in enumerate(times) if time >= at)
+    before = max(after - 1, 0)
+    share = 0.0 if after == before else (at - times[before]) / (times[after] - times[before])
+    state = {}
+    for column, name in enumerate(names):
+        match = re.fullmatch(r"v\(([^()#]+)\)", name, re.I)
+        if match:
+            low, high = rows[before][column], rows[after][column]
+            state[match.group(1).lower()] = low + share * (high - low)
+    return state
 
 
 def device_label(name):

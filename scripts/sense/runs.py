@@ -79,22 +79,37 @@ def run(deck_text, directory, name):
     return text
 
 
-# ngspice stops some runs with "timestep too small" just after a clock edge, and where it does is chaotic: the
-# same deck with any small change of numerics or circuit runs through, and the cause is not found (see the
-# design notes). A stopped run is repeated once with its step limit moved from 50 to 20 ns, and each bench
+# ngspice stops some runs with "timestep too small" at a clock edge, and where it does is chaotic: the same deck
+# with a small change of numerics or circuit runs through, and the cause is not found (see the design notes).
+# A stopped run is repeated once with its step limit moved from 50 to 20 ns and the truncation-error factor
+# trtol from 7 to 5, which moves the step sequence through the edges from the first one on, and each bench
 # prints how many of its runs needed that.
 REPEAT_STEP = "20n"
+REPEAT_OPTIONS = ".options trtol=5\n"
 TRAN = re.compile(r"^(\s*tran) 50n ", re.M)
+CONTROL = re.compile(r"^\.control\s*$", re.M)
 repeated = []
 
 
+def repeat_deck(deck_text):
+    """The deck under the repeat's numerics."""
+    deck_text = TRAN.sub(lambda match: f"{match.group(1)} {REPEAT_STEP} ", deck_text)
+    return CONTROL.sub(lambda match: REPEAT_OPTIONS + match.group(0), deck_text, count=1)
+
+
 def run_with_repeat(deck_text, directory, name):
-    """run(), and once more with the other step limit if the first run stops; the log of the one that finishes."""
-    if not TRAN.search(deck_text):
-        raise ValueError(f"{name}: deck lacks the tran line with the 50 ns step limit that a repeat changes")
+    """run(), and once more under the repeat's numerics if the first run stops; the log of the one that finishes."""
+    return run_with_repeat_in(deck_text, directory, name)[0]
+
+
+def run_with_repeat_in(deck_text, directory, name):
+    """run_with_repeat(), and the folder of the run that finished."""
+    if not TRAN.search(deck_text) or not CONTROL.search(deck_text):
+        raise ValueError(f"{name}: deck lacks the tran line with the 50 ns step limit or the control section "
+                         "that a repeat changes")
     try:
-        return run(deck_text, directory, name)
+        return run(deck_text, directory, name), directory / name
     except RuntimeError as error:
-        print(f"{name}: stopped, repeated with a {REPEAT_STEP} step limit ({error})")
+        print(f"{name}: stopped, repeated with a {REPEAT_STEP} step limit and trtol=5 ({error})")
         repeated.append(name)
-        return run(TRAN.sub(lambda match: f"{match.group(1)} {REPEAT_STEP} ", deck_text), directory, f"{name}_repeat")
+        return run(repeat_deck(deck_text), directory, f"{name}_repeat"), directory / f"{name}_repeat"

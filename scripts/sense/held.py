@@ -1,0 +1,75 @@
+"""Static analyses with the amplifier's loops held at the levels that a transient settled at.
+
+A bench's transient writes every vector at the end of its run (settled.raw). Each held deck is that deck's
+circuit with a .nodeset for every node at its level at the end of the phase under test, and a control section
+that closes the holds. With guesses on the held nodes alone, the latches of the clock generator and the
+comparator, which have two stable states or no DC path in the static phases, took the .op of a full-scale
+P2 at fast and of two slow Monte Carlo samples into a solution that is not a number."""
+
+from sense import measure, runs
+
+PHASE_ENDS = {"p1": 28.04e-6, "p2": 31.136e-6}     # ends of P1 and P2 in the fifth cycle
+SWITCHES = {"p1": (1, 0), "p2": (0, 1)}             # vp1, vp2 in the static phase
+LEVELS = ("level_gp", "level_gn", "level_sp", "level_sn", "level_cm")
+
+# With nodesets, .op on the KLU solver stopped with "out of memory" at once, and ngspice's .noise does not run
+# on KLU, so the held decks take Sparse.
+SOLVER = ".options sparse\n"
+
+# Some held .op runs still end in a solution that is not a number, by chance as the stopped transients do (see
+# the design notes). Such a deck is repeated once with a 100 Gohm shunt from every node, which sets the nodes
+# that only capacitors and open switches touch and lies far below every conductance of the loops.
+REPEAT_SOLVER = ".options sparse rshunt=1e11\n"
+
+
+def settled(state):
+    """Levels of the holds (each node less the node it is held to, cmctl less the CMFB's DC law) and the
+    transient's own output CM, G and differential output."""
+    cm = (state["outp"] + state["outn"]) / 2
+    return {
+        "level_gp": state["gp"] - state["outp"],
+        "level_gn": state["gn"] - state["outn"],
+        "level_sp": state["sump"] - state["vcm"],
+        "level_sn": state["sumn"] - state["vcm"],
+        "level_cm": state["cmctl"] - cm + state["vcm"] - state["vbcm"],
+        "cm_tran": cm,
+        "g_tran": (state["gp"] + state["gn"]) / 2,
+        "vout_tran": state["outp"] - state["outn"],
+    }
+
+
+def held_deck(transient, static, state, phase, out_dir):
+    """The transient deck's circuit with a .nodeset for every node, and the held control section."""
+    circuit = transient[:transient.index(".control")]
+    levels = settled(state)
+    guesses = "".join(f".nodeset v({node})={level:.9g}\n" for node, level in sorted(state.items()))
+    p1, p2 = SWITCHES[phase]
+    settings = [f"set phase = {phase}", f"set out_dir = {out_dir}", f"set p1_level = {p1}", f"set p2_level = {p2}"]
+    settings += [f"set {name} = {levels[name]:.9g}" for name in LEVELS]
+    control = static[static.index(".control\n") + len(".control\n"):]
+    return circuit + guesses + SOLVER + ".control\n" + "\n".join(settings) + "\n" + control
+
+
+def run_held(deck, directory, name):
+    """Run a held deck, and once more with the shunt if its .op fails; the log of the one that finishes."""
+    try:
+        return runs.run(deck, directory, name)
+    except RuntimeError as error:
+        print(f"{name}: stopped, repeated with rshunt=1e11 ({error})")
+        runs.repeated.append(name)
+        return runs.run(deck.replace(SOLVER, REPEAT_SOLVER, 1), directory, f"{name}_repeat")
+
+
+def settled_states(transient, directory, name, phases):
+    """Run the transient in its folder, repeated once if it stops; the log and every node's level at the end
+    of each phase."""
+    log, folder = runs.run_with_repeat_in(transient, directory, name)
+    raw = folder / "settled.raw"
+    names, rows = measure.read_binary_raw(raw.read_bytes())
+    raw.unlink()
+    return log, {phase: measure.state_at(names, rows, PHASE_ENDS[phase]) for phase in phases}
+
+
+def transient_figures(state, phase):
+    levels = settled(state)
+    return {f"{figure}_{phase}": levels[figure] for figure in ("cm_tran", "g_tran", "vout_tran")}
