@@ -1,6 +1,9 @@
 eisfall-sense loop, held: operating point, then the differential, common-mode and gain-booster loop gains
 .control
 set num_threads=1
+
+* A failed .op ends the run at once, since every later analysis would try it again.
+set strict_errorhandling
 alterparam imbalance=1f
 reset
 

@@ -1,6 +1,9 @@
 eisfall-sense noise, held: .noise of one phase with the loops held at DC as in the loop bench
 .control
 set num_threads=1
+
+* A failed .op ends the run at once, since every later analysis would try it again.
+set strict_errorhandling
 alterparam imbalance=1f
 reset
 

@@ -164,5 +164,6 @@ One reviewer read the specification and the changed plan after the first landing
    * - The trim Monte Carlo alone filled the CI time (522 s a sample at 9 CPU s a cycle).
      - serious
      - Trim decks of 20 cycles in place of 50, noise only in the decision cycles, the slope taken from the
-       trim decks themselves, a 50 ns step limit, and one repeat in place of five sets of numerics.
+       trim decks themselves, a 50 ns step limit, one repeat in place of five sets of numerics, the KLU
+       solver for the transients, and a sample's three trim decks run at once.
      - The README's table of CPU minutes by bench from the whole CI run, and CI's 30-minute aim.
