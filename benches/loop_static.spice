@@ -9,8 +9,7 @@ reset
 
 * HOLDS
 * Each switch is closed by its model's off resistance, so that no switch changes state while .op steps its
-* sources (closed by their control, the full-scale P2 .op at slow stopped at shold_gp). No rshunt is set:
-* the full-scale P2 .op at slow and fast failed with it.
+* sources (closed by their control, the full-scale P2 .op at slow stopped at shold_gp).
 altermod hold_switch roff=1
 foreach hold gp gn sp sn cm
   alter lhold_{$hold} = 1e9

@@ -297,12 +297,17 @@ Held operating point from the default guess
 
   The loop and noise benches are now commands. Each runs its transient, which writes every vector at its
   end, and then one held deck for each phase, with a .nodeset on every node at its level at the end of that
-  phase. Even so the P1 .op of slow sample 2 and the P2 .op at 0 G at fast failed, and whether an .op fails
-  changes by chance with the options, as the transient stops do: a 10 Gohm shunt from every node (rshunt)
-  mended sample 2 and broke the +5 G deck at fast, 100 Gohm mended both failures, and 1 Gohm broke the 0 G
-  deck. A held deck whose .op fails is therefore repeated once with a 100 Gohm shunt, and the benches print
-  their repeats. With nodesets, .op on the KLU solver stopped with "out of memory", so the held decks run on
-  Sparse, which .noise needs anyway.
+  phase. Even so the P1 .op of slow sample 2, the P2 .op at 0 G at fast and the noise bench's P2 .op at
+  fast failed, each in a solution that is not a number, and which options get through changes by chance, as
+  with the transient stops. A 10 Gohm shunt from every node (rshunt) mended sample 2 and broke the +5 G deck
+  at fast; 100 Gohm mended sample 2 and the 0 G deck but not the noise deck at fast; the noise deck at fast
+  ran without any nodeset, which the 0 G deck did not; reltol 1e-3, gmin 1e-14, itl1 500, noopiter and a
+  looser abstol and vntol did not mend the 0 G deck (copies of the CI decks of fe9fe07, run outside CI). A
+  held deck whose .op fails is therefore repeated with the 100 Gohm shunt and then without nodesets, and the
+  benches print their repeats. A failed .op ends its deck at once: before, every later .ac and .noise tried
+  the .op again, and the 0 G deck at fast ran for 26 minutes in a CI run and its bench gave no figure. With nodesets,
+  .op on the KLU solver stopped with "out of memory", so the held decks run on Sparse, which .noise needs
+  anyway.
 
 Startup deck at the slow corner
   At gain code 8, the corner's own, the startup deck at the slow corner stopped with "timestep too small" on

@@ -16,10 +16,13 @@ LEVELS = ("level_gp", "level_gn", "level_sp", "level_sn", "level_cm")
 # on KLU, so the held decks take Sparse.
 SOLVER = ".options sparse\n"
 
-# Some held .op runs still end in a solution that is not a number, by chance as the stopped transients do (see
-# the design notes). Such a deck is repeated once with a 100 Gohm shunt from every node, which sets the nodes
-# that only capacitors and open switches touch and lies far below every conductance of the loops.
-REPEAT_SOLVER = ".options sparse rshunt=1e11\n"
+# Some held .op runs still end in a solution that is not a number, and which set of numerics gets through
+# changes by chance, as with the stopped transients (see the design notes). Such a deck is repeated under two
+# other sets in turn: a 100 Gohm shunt from every node, which sets the nodes that only capacitors and open
+# switches touch and lies far below every conductance of the loops, and then no nodesets at all.
+REPEATS = (("shunt", lambda deck: deck.replace(SOLVER, ".options sparse rshunt=1e11\n", 1)),
+           ("guess", lambda deck: "".join(line for line in deck.splitlines(keepends=True)
+                                          if not line.startswith(".nodeset "))))
 
 
 def settled(state):
@@ -51,13 +54,20 @@ def held_deck(transient, static, state, phase, out_dir):
 
 
 def run_held(deck, directory, name):
-    """Run a held deck, and once more with the shunt if its .op fails; the log of the one that finishes."""
+    """Run a held deck, and under the repeats' numerics in turn if its .op fails; the log of the one that
+    finishes. Each repeat counts in runs.repeated."""
     try:
         return runs.run(deck, directory, name)
     except RuntimeError as error:
-        print(f"{name}: stopped, repeated with rshunt=1e11 ({error})")
+        failure = error
+    for label, change in REPEATS:
+        print(f"{name}: stopped, repeated with the {label} set ({failure})")
         runs.repeated.append(name)
-        return runs.run(deck.replace(SOLVER, REPEAT_SOLVER, 1), directory, f"{name}_repeat")
+        try:
+            return runs.run(change(deck), directory, f"{name}_{label}")
+        except RuntimeError as error:
+            failure = error
+    raise failure
 
 
 def settled_states(transient, directory, name, phases):
