@@ -30,41 +30,48 @@ second, so that the comparator's own offset drops out of the mean code.
 
 ## Results
 
-Every figure below comes from the whole run of `.ci/run` in a fresh clone of commit 76a924c on 2026-12-23,
-simulated in ngspice 45. The OTA core is the extracted layout in every bench; every other block is schematic.
-That run ended SIGNOFF FAIL only because the rows below marked "no value" were not yet in `signoff/pending`;
-the commits after it list them, with their reasons, and change nothing else that CI runs. The trim figures are
-over the Monte Carlo samples at the slow corner (1.08 V, −40 °C, ss devices, MIM and resistors at their worst
-case) that gave a value. Each corner runs at its own gain code (16 at tt, 8 at slow, 25 at fast).
+Every figure below comes from the whole run of `.ci/run` in a fresh clone of commit fe9fe07 on 2026-12-23,
+simulated in ngspice 45, except the loop figures at fast, which come from the whole run of 7a96055. The OTA
+core is the extracted layout in every bench; every other block is schematic. The run of fe9fe07 was stopped
+after 59 minutes, before signoff wrote its report, because two held decks at the fast corner (the loop bench's
+0 G P2 deck and the noise bench's P2 deck) spent many minutes on an .op that failed and was tried again by
+every later analysis. 7a96055 ends a held deck at a failed .op and repeats it under other numerics; its run
+was still running when this README was last changed, so its end, its time and its noise figure at fast are not
+recorded here. The figures are from the benches' own logs. The trim figures are over the 16 Monte Carlo
+samples at the slow corner (1.08 V, −40 °C, ss devices, MIM and resistors at their worst case). Each corner
+runs at its own gain code (16 at tt, 8 at slow, 25 at fast).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typical: VOUT against Vdd·(C1−C2)/C_A, worst of −5, 0, +5 G | ±3 % FS | −0.82 % | | | met |
-| sensitivity, gain trimmed at 27 °C and 1.2 V, against typical | ±3 % | 0 | no value | −0.29 % | open at slow: the search deck stopped on both runs |
-| settling at the end of P2, full scale | ≤ 0.1 % | 0.009 % | 0.006 % | 0.030 % | met |
-| phase margin, worst of P1, P2 at 0 G and P2 at ±5 G | ≥ 55° | 88.7° | 90.2° | no value | open at fast: the +5 G deck's operating point fails |
-| CM loop phase margin | ≥ 55° | 85.9° | 84.0° | no value | open at fast, as above |
-| booster loop margin (own row) | ≥ 55° | 77.7° | 76.7° | no value | open at fast, as above |
+| sensitivity, gain trimmed at 27 °C and 1.2 V, against typical | ±3 % | 0 | +0.50 % | −0.29 % | met |
+| settling at the end of P2, full scale | ≤ 0.1 % | 0.010 % | 0.009 % | 0.027 % | met |
+| phase margin, worst of P1, P2 at 0 G and P2 at ±5 G | ≥ 55° | 88.7° | 90.2° | 88.3° | met; at fast the 0 G P2 deck ran on its repeat |
+| CM loop phase margin | ≥ 55° | 85.9° | 84.0° | 85.9° | met |
+| booster loop margin (own row) | ≥ 55° | 77.7° | 76.7° | 78.1° | met |
 | output CM error, ends of P1 and P2 | ≤ 50 mV | 4.1 mV | 3.1 mV | 6.2 mV | met |
 | start-up from a supply ramp | ≤ 20 cycles | 8 | 9 | 7 | met |
-| offset before trim, Monte Carlo at slow, worst | ≤ 1270 mG | | 830 mG | | 12 of 16 samples gave a value, all met |
-| offset after trim, Monte Carlo at slow, worst of +100, −100 fF and one carry | ≤ 40 mG | | 28.0 mG | | 12 of 16 samples gave a value (5.0 to 28.0 mG) |
-| trim converged, every sample | 1 | | 1 | | 12 of 16 samples gave a value |
-| noise, estimate from .noise, folded to fs/2, slope at 0 G | ≤ 25 uG/rtHz | 20.3 | 20.9 | 20.7 | met |
-| noise, stretch | ≤ 15 uG/rtHz | 20.3 | 20.9 | 20.7 | stretch, unmet |
+| offset before trim, Monte Carlo at slow, worst | ≤ 1270 mG | | 833 mG | | met, 16 of 16 samples |
+| offset after trim, Monte Carlo at slow, worst of +100, −100 fF and one carry | ≤ 40 mG | | 28.0 mG | | met, 16 of 16 samples (5.0 to 28.0 mG) |
+| trim converged, every sample | 1 | | 1 | | met |
+| noise, estimate from .noise, folded to fs/2, slope at 0 G | ≤ 25 uG/rtHz | 20.3 | 20.9 | not recorded | met at tt and slow |
+| noise, stretch | ≤ 15 uG/rtHz | 20.3 | 20.9 | | stretch, unmet |
 | supply power | ≤ 150 uW | 71.5 uW | | | met |
 | comparator kick (own row), VOUT ±50 ns about the decision | ≤ 0.1 LSB | 0.027 LSB | | | met |
-| held operating point of the loop and noise benches (own rows) | ≤ 10 mV | 0.12 / 0.10 mV | 0.11 / 0.11 mV | – / 0.10 mV | met but the loop bench at fast |
-| repeated decks of start-up, chain and trim (own rows) | 0 | 0 / 0 / | 0 / no value / 7 of 16 samples | 0 / 0 / | open: the cause of the stops is not found |
+| held operating point of the loop and noise benches (own rows) | ≤ 10 mV | 0.12 / 0.10 mV | 0.11 / 0.11 mV | 0.58 / – mV | met where recorded |
+| repeated decks of start-up, chain and trim (own rows) | 0 | 0 / 0 / | 0 / 1 / 5 decks in 4 samples | 0 / 0 / | open: the cause of the stops is not found |
 | drawn core: core_loop_margin, DRC, LVS, layout fault | ≥ 55° | 85.95° | 86.64° | 85.92° | met, SIGNOFF PASS |
 | model agreement, nonlinearity, logic bench and reset, flow | | | | | open: not built |
 
-In 7 of the 16 Monte Carlo samples a trim deck or the amplifier's noise deck stopped with "timestep too
-small" or a failed operating point, and in 4 of them it stopped again on its repeat. The design notes record the three
-attempts to find the cause.
+The held decks of the loop and noise benches start from every node's level at the end of the transient's
+phase. A copy of the noise bench's failed fast-corner deck from the run of fe9fe07 ran through without
+nodesets, the last of its repeats, outside CI (design notes). Transients that stop with "timestep too small" are repeated once; four trim-bench transients
+and the chain's search deck at code 9 at slow needed that. The design notes record the attempts to find the
+cause.
 
-That CI run took 1964 s (32.7 minutes) of wall time on 8 cores, over the 30 minutes aimed at. The CPU minutes
-by bench, from the run folders' times, were:
+The whole CI run is over its 30-minute aim. The run of fe9fe07 took 59 minutes before it was stopped, most of
+it in the two held decks above, and the run of 7a96055 had not ended after 30 minutes. The run before it, of 76a924c, took 1964 s (32.7 minutes) of wall time on
+8 cores, with these CPU minutes by bench from its run folders' times:
 
 | Bench | CPU minutes | Budget |
 |---|---|---|
@@ -80,7 +87,8 @@ by bench, from the run folders' times, were:
 | everything but trim, with ota_core's DRC, LVS, extraction and core_loop (about 1.5) | 45 | 70 |
 
 The extracted core runs about 1.5 times slower than the schematic, which takes the trim Monte Carlo over its
-budget.
+budget. Since that run every transient uses the KLU solver, which ran a trim deck in 12 % less CPU time with the
+same outputs within 0.3 uV, and a sample's three trim decks run at once.
 
 ## Drawn core
 
@@ -102,8 +110,8 @@ its extracted netlist in every bench of the macro.
 | lowest loop margin, DM and CM in P1 and P2 (core_loop, at least 55 deg) | 85.95 deg tt, 86.64 slow, 85.92 fast | same, extracted core |
 | quick at tt: transfer error, sensitivity, comparator kick | -0.82 % FS, 52.91 mV/V/G, 0.027 LSB | `signoff sim signoff/sense.toml quick --corner tt` on 334fc59, extracted core, 81 s |
 
-With `--schematic` the same quick run gave 0.74 % FS, 52.91 mV/V/G and 0.012 LSB in 48 s. In the whole CI run the
-loop bench on the extracted core measured at tt and slow but not at fast (see `signoff/pending`). The planted layout fault
+With `--schematic` the same quick run gave 0.74 % FS, 52.91 mV/V/G and 0.012 LSB in 48 s. In the whole CI run of
+fe9fe07 the loop bench on the extracted core measured at tt and slow but not at fast (see Results). The planted layout fault
 (`tests/faults/swapped_cascode_gates.patch`) is caught by LVS.
 
 The macro's blocks are in `cells/`, one subcircuit a file; `cells/sense_top.spice` joins them. The trim
