@@ -31,13 +31,13 @@ second, so that the comparator's own offset drops out of the mean code.
 ## Results
 
 Every figure below comes from the whole run of `.ci/run` in a fresh clone of commit fe9fe07 on 2026-12-23,
-simulated in ngspice 45, except the loop figures at fast, which come from the whole run of 7a96055. The OTA
+simulated in ngspice 45, except the loop and noise figures at fast, which come from the whole run of 7a96055. The OTA
 core is the extracted layout in every bench; every other block is schematic. The run of fe9fe07 was stopped
 after 59 minutes, before signoff wrote its report, because two held decks at the fast corner (the loop bench's
 0 G P2 deck and the noise bench's P2 deck) spent many minutes on an .op that failed and was tried again by
-every later analysis. 7a96055 ends a held deck at a failed .op and repeats it under other numerics; its run
-was still running when this README was last changed, so its end, its time and its noise figure at fast are not
-recorded here. The figures are from the benches' own logs. The trim figures are over the 16 Monte Carlo
+every later analysis. 7a96055 ends a held deck at a failed .op and repeats it under other numerics; its whole
+run passed (exit 0) in 2247 s and gave the same figures where both ran. The figures are from the benches' own
+logs. The trim figures are over the 16 Monte Carlo
 samples at the slow corner (1.08 V, −40 °C, ss devices, MIM and resistors at their worst case). Each corner
 runs at its own gain code (16 at tt, 8 at slow, 25 at fast).
 
@@ -54,11 +54,11 @@ runs at its own gain code (16 at tt, 8 at slow, 25 at fast).
 | offset before trim, Monte Carlo at slow, worst | ≤ 1270 mG | | 833 mG | | met, 16 of 16 samples |
 | offset after trim, Monte Carlo at slow, worst of +100, −100 fF and one carry | ≤ 40 mG | | 28.0 mG | | met, 16 of 16 samples (5.0 to 28.0 mG) |
 | trim converged, every sample | 1 | | 1 | | met |
-| noise, estimate from .noise, folded to fs/2, slope at 0 G | ≤ 25 uG/rtHz | 20.3 | 20.9 | not recorded | met at tt and slow |
+| noise, estimate from .noise, folded to fs/2, slope at 0 G | ≤ 25 uG/rtHz | 20.3 | 20.9 | 20.7 | met; at fast the P2 deck ran on its second repeat |
 | noise, stretch | ≤ 15 uG/rtHz | 20.3 | 20.9 | | stretch, unmet |
 | supply power | ≤ 150 uW | 71.5 uW | | | met |
 | comparator kick (own row), VOUT ±50 ns about the decision | ≤ 0.1 LSB | 0.027 LSB | | | met |
-| held operating point of the loop and noise benches (own rows) | ≤ 10 mV | 0.12 / 0.10 mV | 0.11 / 0.11 mV | 0.58 / – mV | met where recorded |
+| held operating point of the loop and noise benches (own rows) | ≤ 10 mV | 0.12 / 0.10 mV | 0.11 / 0.11 mV | 0.58 / 0.10 mV | met |
 | repeated decks of start-up, chain and trim (own rows) | 0 | 0 / 0 / | 0 / 1 / 5 decks in 4 samples | 0 / 0 / | open: the cause of the stops is not found |
 | drawn core: core_loop_margin, DRC, LVS, layout fault | ≥ 55° | 85.95° | 86.64° | 85.92° | met, SIGNOFF PASS |
 | model agreement, nonlinearity, logic bench and reset, flow | | | | | open: not built |
@@ -70,7 +70,7 @@ and the chain's search deck at code 9 at slow needed that. The design notes reco
 cause.
 
 The whole CI run is over its 30-minute aim. The run of fe9fe07 took 59 minutes before it was stopped, most of
-it in the two held decks above, and the run of 7a96055 had not ended after 30 minutes. The run before it, of 76a924c, took 1964 s (32.7 minutes) of wall time on
+it in the two held decks above, and the run of 7a96055 took 2247 s (37.5 minutes). The run before it, of 76a924c, took 1964 s (32.7 minutes) of wall time on
 8 cores, with these CPU minutes by bench from its run folders' times:
 
 | Bench | CPU minutes | Budget |
