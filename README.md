@@ -36,7 +36,7 @@ core is the extracted layout in every bench; every other block is schematic. The
 after 59 minutes, before signoff wrote its report, because two held decks at the fast corner (the loop bench's
 0 G P2 deck and the noise bench's P2 deck) spent many minutes on an .op that failed and was tried again by
 every later analysis. 7a96055 ends a held deck at a failed .op and repeats it under other numerics; its whole
-run passed (exit 0) in 2247 s and gave the same figures where both ran. The figures are from the benches' own
+run passed (exit 0) in 2247 s, with the same loop and noise figures at tt and slow. The figures are from the benches' own
 logs. The trim figures are over the 16 Monte Carlo
 samples at the slow corner (1.08 V, −40 °C, ss devices, MIM and resistors at their worst case). Each corner
 runs at its own gain code (16 at tt, 8 at slow, 25 at fast).
