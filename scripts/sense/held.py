@@ -3,8 +3,8 @@
 A bench's transient writes every vector at the end of its run (settled.raw). Each held deck is that deck's
 circuit with a .nodeset for every node at its level at the end of the phase under test, and a control section
 that closes the holds. With guesses on the held nodes alone, the latches of the clock generator and the
-comparator, which have two stable states or no DC path in the static phases, took the .op of a full-scale
-P2 at fast and of two slow Monte Carlo samples into a solution that is not a number."""
+comparator, which have two stable states or no DC path in the static phases, took the .op of the -5 G P2
+deck at fast and of slow Monte Carlo sample 2 into a solution that is not a number."""
 
 from sense import measure, runs
 
