@@ -14,13 +14,20 @@ build: layout
 	$(MAKE) -C rtl cosim
 
 # DRAWN CORE
-layout: build/layout/ota_core.gds
+layout: build/layout/ota_core.gds build/layout/ota_core.spice
 
 # Magic exits 0 after a script error, so the GDS is removed first and must exist afterwards.
 build/layout/ota_core.gds: layout/ota_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota_core.tcl </dev/null
 	test -s $@
+
+# The netlist that the benches simulate: Magic's extraction with each device's fingers joined.
+build/layout/ota_core.spice: build/layout/ota_core.gds layout/extract.tcl scripts/extracted.py cells/ota_core.spice
+	rm -f $@ build/layout/extract/ota_core_fingers.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl </dev/null
+	test -s build/layout/extract/ota_core_fingers.spice
+	PYTHONPATH=scripts $(PYTHON) scripts/extracted.py build/layout/extract/ota_core_fingers.spice cells/ota_core.spice $@
 
 png: build/layout/ota_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ota_core.gds doc/ota_core.png

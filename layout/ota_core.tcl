@@ -439,6 +439,12 @@ foreach net [concat $net_order $clocks] {
         continue
     }
     set pieces [dict get $tracks $net]
+    # An inner net is labelled on its first track, so the extracted netlist carries the schematic's name for it.
+    if {$net ni $ports} {
+        lassign [lindex $pieces 0] y low high
+        box values [snap $low] [snap [expr {$y - 0.2}]] [snap [expr {$low + 0.4}]] [snap [expr {$y + 0.2}]]
+        label $net c metal3
+    }
     if {$net ni $trunk_nets} {
         foreach piece $pieces {
             lassign $piece y low high
