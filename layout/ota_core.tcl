@@ -176,6 +176,17 @@ set rows_top 0.0
 set core_right 0.0
 set core_left 0.0
 
+# The span of each net's stubs along a channel, widened to take in x
+proc widen {extent net x} {
+    if {[dict exists $extent $net]} {
+        lassign [dict get $extent $net] low high
+        dict set extent $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set extent $net [list $x $x]
+    }
+    return $extent
+}
+
 proc add_track {net y xmin xmax} {
     dict lappend ::tracks $net [list $y $xmin $xmax]
 }
@@ -278,12 +289,7 @@ proc mos_row {tokens body} {
         set half [expr {$width / 2}]
         rect m2 [expr {$stub_x - $half}] $stub_y [expr {$stub_x + $half}] [expr {$track_y + 0.15}]
         via via2 $stub_x $track_y
-        if {[dict exists $extent $net]} {
-            lassign [dict get $extent $net] low high
-            dict set extent $net [list [expr {min($low, $stub_x)}] [expr {max($high, $stub_x)}]]
-        } else {
-            dict set extent $net [list $stub_x $stub_x]
-        }
+        set extent [widen $extent $net $stub_x]
     }
     foreach net $nets {
         lassign [dict get $extent $net] low high
@@ -378,12 +384,7 @@ proc cap_row {names} {
         set track_y [expr {$first + [lsearch $nets $net] * $track_pitch}]
         rect m4 [expr {$stub_x - 0.15}] $stub_y [expr {$stub_x + 0.15}] [expr {$track_y + 0.15}]
         via via3 $stub_x $track_y
-        if {[dict exists $extent $net]} {
-            lassign [dict get $extent $net] low high
-            dict set extent $net [list [expr {min($low, $stub_x)}] [expr {max($high, $stub_x)}]]
-        } else {
-            dict set extent $net [list $stub_x $stub_x]
-        }
+        set extent [widen $extent $net $stub_x]
     }
     foreach net $nets {
         lassign [dict get $extent $net] low high
