@@ -284,6 +284,37 @@ NaN at the stop, and a first cycle that stops
   KLU solver, whose trim deck took 216 s of CPU against Sparse's 245 s with the 40 cycle outputs within
   0.3 uV (sample 12 of that run).
 
+Newton iterates past the rails at the clock edges
+  A fifth attempt, once the drawn core's fingers were joined (see 'Fingers of the drawn core simulated one by one' below). In the whole CI run of 4f04ffd
+  twelve transients stopped and four of them stopped again on their repeat (the chain's search deck at code 8
+  at slow, and trim samples 8, 10 and 16), so three rows gave no figure. Copies of those decks run outside CI
+  showed:
+
+  - The stops fall 0 to 0.6 ns into an edge of the bench's clocks (P1 or P2, 2 ns edges) or 15 ns after P2
+    falls, at the same instant under the 50 ns and the 20 ns step limit: the chain deck at 3.1526 us, the
+    noise transient of sample 8 at 12.4986 us, trim decks at 46.902 us.
+  - Every node lies within the rails at the last accepted point, and no device of the kit's PSP or resistor
+    model gives a value or a derivative that is not a number there (both models recompiled from the kit's
+    Verilog-A with checks added, outside the project). With traps on floating-point overflow, division by
+    zero and invalid operations, the runs to 3.152 and to 3.15258 us raise the same count, all in the models'
+    set-up, while the run that stops raises its first one in the PSP evaluation of the iteration that fails.
+  - The PSP model, recompiled to report terminal voltages beyond 3 V, shows Newton iterates of 3 to 5.5 V
+    across logic devices of the clock generator and the comparator at every edge, even in steps that
+    converge. The kit's PSP has no voltage limiting, so such an iterate can overflow in the model, and each
+    retry at a shorter step starts from that iterate and fails in the same way.
+  - The default charge tolerance (chgtol, 1e-14 C) exceeds the charge of a logic node (about 1 fF at 1 V),
+    so the truncation error does not shorten the steps through those edges. With chgtol 1e-16 C the chain
+    deck, the noise transients of samples 1 and 8 and the trim decks of samples 1 and 4 (+100 fF) ran
+    through under gear and trapezoidal integration alike, at 1.5 to 2 times the CPU time.
+  - Trapezoidal integration stopped in none of the 16 noise transients of that run (gear: 5) and in one of
+    eight trim decks, and took about 40 % less CPU time than gear; its trim decks of samples 1 to 3 gave the
+    same codes as gear, with every output within 1.5 uV.
+
+  The command benches' transients (trim, the settling transients of loop and noise, chain and startup) now
+  run trapezoidal integration first, and a stopped run is repeated once under gear with chgtol at 1e-16 C.
+  The plain decks that signoff runs itself keep gear. The stops are still not removed, so the repeat rows
+  stay.
+
 Held operating point from the default guess
   In the same run the amplifier's noise deck of three slow Monte Carlo samples (1, 2 and 14) failed its P1
   .op in gmin stepping, source stepping and the transient ramp, on both runs, since the repeat changed only
@@ -308,6 +339,19 @@ Held operating point from the default guess
   the .op again, and the 0 G deck at fast ran for 26 minutes in a CI run and its bench gave no figure. With nodesets,
   .op on the KLU solver stopped with "out of memory", so the held decks run on Sparse, which .noise needs
   anyway.
+
+Fingers of the drawn core simulated one by one
+  Magic extracts every gate finger of the drawn core as a device of its own, 202 PSP instances against the
+  schematic's 55, in a macro netlist of 458. A trim deck of the slow Monte Carlo (sample 1, +100 fF, run
+  outside CI) took 308 s of CPU time. The benches now simulate the project's own extraction: Magic's netlist
+  of the layout (layout/extract.tcl), in which scripts/extracted.py joins the fingers of each device into one
+  instance with m equal to their count and their mean diffusion areas and perimeters, and leaves out the four
+  dummies whose pins all lie on one net. Inner nets carry labels in the layout, so the netlist keeps the
+  schematic's names. The same trim deck then took 220 s, and the quick deck at typical 78 s against 101 s,
+  with VOUT within 0.05 uV at 0 and +-5 G. signoff accepts the netlist (same wiring capacitance, 1491 fF) and
+  core_loop gives the same margins. The kit scales the threshold mismatch with 1/sqrt(m w l), so a joined
+  device draws one value with the spread of its fingers' mean; the draws of a sample differ from those of the
+  finger-by-finger netlist.
 
 Startup deck at the slow corner
   At gain code 8, the corner's own, the startup deck at the slow corner stopped with "timestep too small" on
