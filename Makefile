@@ -44,6 +44,11 @@ test: build deps
 quick: build
 	signoff sim signoff/sense.toml quick --corner tt
 
+# FLOW
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/flow.py
+
 # SIGN-OFF
 signoff: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
