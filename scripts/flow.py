@@ -16,6 +16,7 @@ VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*
 MARKER = re.compile(r"^violation type:", re.M)
 SLACK_LINE = re.compile(r"^worst slack.*$", re.M)
 SLACK = re.compile(r"^worst slack (max|min) (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s*$")
+WARNING = re.compile(r"^(?:\[(?:WARNING|ERROR)\b|Warning:|Error:).*$", re.M)
 
 
 class FlowError(RuntimeError):
@@ -36,6 +37,10 @@ def drc_errors(log_text, report_text):
 
 def corner_slacks(text):
     """Setup and hold slack in ns from one corner's report_worst_slack lines."""
+    # A constraint that matches nothing is only a warning in OpenSTA, and would leave its paths untimed.
+    warning = WARNING.search(text)
+    if warning:
+        raise ValueError(f"timing run warned: {warning.group(0)}")
     slacks = {}
     for line in SLACK_LINE.findall(text):
         match = SLACK.match(line)

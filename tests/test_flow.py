@@ -100,6 +100,12 @@ def test_no_corner_or_missing_report(tmp_path):
         flow.read_slacks([SLOW, tmp_path / "fast.log"])
 
 
+def test_timing_warning_fails():
+    text = "[WARNING STA-0366] port 'nokit_port' not found.\n" + SLOW.read_text()
+    with pytest.raises(ValueError):
+        flow.corner_slacks(text)
+
+
 # A FLOW THAT CAN'T RUN
 def test_without_flow_fails(tmp_path):
     environment = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
