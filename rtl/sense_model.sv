@@ -1,0 +1,164 @@
+// Real-number model of the accelerometer, the CDS charge amplifier with its gain and trim arrays, and the comparator.
+`timescale 1ns / 1ps
+
+module sense_model #(
+    // SUPPLY AND TIMING
+    parameter real VDD         = 1.2,
+    parameter real CYCLE_NS    = 6250.0,
+    parameter real DECISION_NS = 3096.0, // rising clk (P1 falls) to the falling edge of P2
+    parameter real TRANSFER_NS = 2994.0, // DRV rise to the falling edge of P2
+
+    // SENSOR
+    parameter real MASS         = 18.47e-9,  // series RLC: L in H, mass in kg
+    parameter real DAMPING      = 585.8e-6,  // R
+    parameter real COMPLIANCE   = 0.218,     // C, displacement in um per volt of scaled force
+    parameter real PLATE        = 2.5e-12,   // permittivity times plate area, F*um
+    parameter real GAP_UM       = 1.25,
+    parameter real FAR_UM       = 13.5,
+    parameter real PAD          = 0.5e-12,
+    parameter int  SENSOR_STEPS = 16,        // integration steps per cycle
+
+    // CAPACITORS ON EACH SUMMING NODE
+    parameter real C_FIXED     = 2.0638e-12, // fixed part of C_A
+    parameter real C_GAIN_UNIT = 21.69e-15,  // one unit of the gain array
+    parameter real C_REF       = 2.1847e-12,
+    parameter real C_DS        = 6.0110e-12,
+    parameter real C_GATE      = 0.4e-12,    // input pair gate, estimated from its area
+    parameter real C_TRIM_UNIT = 2.544e-15,
+    parameter real C_WIRE      = 75e-15,     // stator and summing-node routing
+
+    // AMPLIFIER
+    parameter real SWING       = 0.3216,     // full-scale differential output of the gain table
+    parameter real GAIN_DB_000 = 71.71,      // open-loop gain at 0, 0.25 ... 1.25 of SWING
+    parameter real GAIN_DB_025 = 71.71,
+    parameter real GAIN_DB_050 = 71.66,
+    parameter real GAIN_DB_075 = 71.59,
+    parameter real GAIN_DB_100 = 71.29,
+    parameter real GAIN_DB_110 = 70.92,
+    parameter real GAIN_DB_125 = 69.55,
+    parameter real SETTLE_TAU_NS = 250.0,
+    parameter real OUTPUT_OFFSET = 0.0,      // OTA offset at the output, stored in P1
+    parameter real OFFSET_CHARGE = 0.0,      // injection and drive mismatch into SUMN against SUMP, C
+    parameter real NOISE_RMS     = 0.36e-3,  // differential output noise per sample
+    parameter int  SEED          = 1,
+
+    // COMPARATOR
+    parameter real COMPARATOR_OFFSET = 0.0,
+    parameter real COMPARATOR_NOISE  = 0.15e-3
+) (
+    input  logic       clk,       // rises at the falling edge of P1
+    input  logic [6:0] trim,
+    input  logic       swap,
+    input  logic [4:0] gain,
+    input  real        accel,     // G
+    input  real        imbalance, // F, C1 minus C2 at rest
+    output real        vout,      // OUTP - OUTN at the end of P2
+    output logic       cmp,
+    output real        c1,
+    output real        c2
+);
+
+    localparam real GRAVITY   = 9.80665;
+    localparam real SCALE     = 1e6;     // force in volts and charge in um, as in the sensor bench
+    localparam int  GAIN_TOP  = 31;
+    localparam int  TRIM_MID  = 64;
+    localparam int  ITERATIONS = 12;
+
+    real displacement = 0.0; // um, +G closes C1's gap
+    real velocity     = 0.0; // um/s
+    bit  at_rest      = 1'b0;
+    integer noise_seed      = SEED;
+    integer comparator_seed = SEED + 7919;
+
+    initial begin
+        vout = 0.0;
+        cmp  = 1'b0;
+        c1   = 0.0;
+        c2   = 0.0;
+    end
+
+    // OPEN-LOOP GAIN
+    // 1/A is interpolated in |v|/SWING, and the input that holds an output v is the integral of 1/A.
+    function automatic real inverse_gain(input real v);
+        real share, low, high, weight;
+        int k;
+        real db [0:6];
+        real at [0:6];
+        db = '{GAIN_DB_000, GAIN_DB_025, GAIN_DB_050, GAIN_DB_075, GAIN_DB_100, GAIN_DB_110, GAIN_DB_125};
+        at = '{0.0, 0.25, 0.5, 0.75, 1.0, 1.1, 1.25};
+        share = (v < 0.0 ? -v : v) / SWING;
+        if (share >= at[6]) return 10.0 ** (-db[6] / 20.0);
+        k = 0;
+        while (share > at[k + 1]) k++;
+        weight = (share - at[k]) / (at[k + 1] - at[k]);
+        low  = 10.0 ** (-db[k] / 20.0);
+        high = 10.0 ** (-db[k + 1] / 20.0);
+        return low + weight * (high - low);
+    endfunction
+
+    function automatic real input_for(input real v);
+        real sum;
+        int k;
+        sum = 0.0;
+        for (k = 0; k < 32; k++) sum += inverse_gain(v * (k + 0.5) / 32.0);
+        return sum * v / 32.0;
+    endfunction
+
+    // ONE CYCLE
+    always @(posedge clk) begin
+        real force_v, step_s, feedback, parked, series, total_n, total_p, charge_n, charge_p;
+        real vdiff, coupling, share_n, share_p, settled, noise;
+        int k;
+
+        #(DECISION_NS);
+
+        // Sensor
+        force_v = MASS * GRAVITY * accel * SCALE;
+        if (!at_rest) begin
+            displacement = COMPLIANCE * force_v;
+            velocity     = 0.0;
+            at_rest      = 1'b1;
+        end else begin
+            step_s = CYCLE_NS * 1e-9 / SENSOR_STEPS;
+            for (k = 0; k < SENSOR_STEPS; k++) begin
+                velocity     += step_s / MASS * (force_v - DAMPING * velocity - displacement / COMPLIANCE);
+                displacement += step_s * velocity;
+            end
+        end
+        c1 = PLATE / (GAP_UM - displacement) + PLATE / (FAR_UM + displacement) + imbalance / 2.0;
+        c2 = PLATE / (GAP_UM + displacement) + PLATE / (FAR_UM - displacement) - imbalance / 2.0;
+
+        // Summing nodes
+        // Every unit of the gain array is on SUM at every code, so the totals do not depend on it.
+        feedback = C_FIXED + gain * C_GAIN_UNIT;
+        parked   = (GAIN_TOP - gain) * C_GAIN_UNIT;
+        series   = C_DS * C_GATE / (C_DS + C_GATE);
+        total_n  = c1 + PAD + C_WIRE + C_REF + feedback + parked + series + 191 * C_TRIM_UNIT;
+        total_p  = c2 + PAD + C_WIRE + C_REF + feedback + parked + series + 191 * C_TRIM_UNIT;
+
+        // P2 charge: rotor up, C_R down, trim and centre up, balance down
+        charge_n = VDD * (c1 - C_REF) + OFFSET_CHARGE / 2.0;
+        charge_p = VDD * (c2 - C_REF + (int'(trim) - TRIM_MID) * C_TRIM_UNIT) - OFFSET_CHARGE / 2.0;
+
+        // Transfer with finite gain
+        // The CMFB holds the output common mode, so each output moves by half of vdiff and the summing
+        // nodes' common mode takes the common charge. G follows SUM through C_DS against the gate.
+        coupling = C_DS / (C_DS + C_GATE);
+        share_n  = charge_n / total_n;
+        share_p  = charge_p / total_p;
+        vdiff    = 0.0;
+        for (k = 0; k < ITERATIONS; k++)
+            vdiff = (share_n - share_p - (input_for(OUTPUT_OFFSET + vdiff) - input_for(OUTPUT_OFFSET)) / coupling)
+                    / (feedback / 2.0 * (1.0 / total_n + 1.0 / total_p));
+
+        // Settling, offset and noise
+        settled = vdiff * (1.0 - $exp(-TRANSFER_NS / SETTLE_TAU_NS));
+        noise   = NOISE_RMS * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+        vout    = OUTPUT_OFFSET + settled + noise;
+
+        // Decision
+        // The swap exchanges the comparator's inputs ahead of its own offset.
+        cmp = ((swap ? -vout : vout) + COMPARATOR_OFFSET + COMPARATOR_NOISE * $dist_normal(comparator_seed, 0, 1000000) / 1.0e6) > 0.0;
+    end
+
+endmodule
