@@ -62,7 +62,7 @@ module sense_model #(
     localparam real SCALE     = 1e6;     // force in volts and charge in um, as in the sensor bench
     localparam int  GAIN_TOP  = 31;
     localparam int  TRIM_MID  = 64;
-    localparam int  ITERATIONS = 12;
+    localparam int  ITERATIONS = 4;  // each one gains about 1/(A*beta)
 
     real displacement = 0.0; // um, +G closes C1's gap
     real velocity     = 0.0; // um/s
@@ -79,29 +79,34 @@ module sense_model #(
 
     // OPEN-LOOP GAIN
     // 1/A is interpolated in |v|/SWING, and the input that holds an output v is the integral of 1/A.
+    real shares [7];
+    real inverse_gains [7];
+
+    initial begin
+        shares = '{0.0, 0.25, 0.5, 0.75, 1.0, 1.1, 1.25};
+        inverse_gains = '{10.0 ** (-GAIN_DB_000 / 20.0), 10.0 ** (-GAIN_DB_025 / 20.0),
+                          10.0 ** (-GAIN_DB_050 / 20.0), 10.0 ** (-GAIN_DB_075 / 20.0),
+                          10.0 ** (-GAIN_DB_100 / 20.0), 10.0 ** (-GAIN_DB_110 / 20.0),
+                          10.0 ** (-GAIN_DB_125 / 20.0)};
+    end
+
     function automatic real inverse_gain(input real v);
-        real share, low, high, weight;
+        real share, weight;
         int k;
-        real db [0:6];
-        real at [0:6];
-        db = '{GAIN_DB_000, GAIN_DB_025, GAIN_DB_050, GAIN_DB_075, GAIN_DB_100, GAIN_DB_110, GAIN_DB_125};
-        at = '{0.0, 0.25, 0.5, 0.75, 1.0, 1.1, 1.25};
         share = (v < 0.0 ? -v : v) / SWING;
-        if (share >= at[6]) return 10.0 ** (-db[6] / 20.0);
+        if (share >= shares[6]) return inverse_gains[6];
         k = 0;
-        while (share > at[k + 1]) k++;
-        weight = (share - at[k]) / (at[k + 1] - at[k]);
-        low  = 10.0 ** (-db[k] / 20.0);
-        high = 10.0 ** (-db[k + 1] / 20.0);
-        return low + weight * (high - low);
+        while (share > shares[k + 1]) k++;
+        weight = (share - shares[k]) / (shares[k + 1] - shares[k]);
+        return inverse_gains[k] + weight * (inverse_gains[k + 1] - inverse_gains[k]);
     endfunction
 
     function automatic real input_for(input real v);
         real sum;
         int k;
         sum = 0.0;
-        for (k = 0; k < 32; k++) sum += inverse_gain(v * (k + 0.5) / 32.0);
-        return sum * v / 32.0;
+        for (k = 0; k < 8; k++) sum += inverse_gain(v * (k + 0.5) / 8.0);
+        return sum * v / 8.0;
     endfunction
 
     // ONE CYCLE
