@@ -62,6 +62,7 @@ module sense_model #(
     localparam real SCALE     = 1e6;     // force in volts and charge in um, as in the sensor bench
     localparam int  GAIN_TOP  = 31;
     localparam int  TRIM_MID  = 64;
+    localparam int  TRIM_ON_SUM = 191;  // units on each summing node at every code
     localparam int  ITERATIONS = 4;  // each one gains about 1/(A*beta)
 
     real displacement = 0.0; // um, +G closes C1's gap
@@ -138,8 +139,8 @@ module sense_model #(
         feedback = C_FIXED + gain * C_GAIN_UNIT;
         parked   = (GAIN_TOP - gain) * C_GAIN_UNIT;
         series   = C_DS * C_GATE / (C_DS + C_GATE);
-        total_n  = c1 + PAD + C_WIRE + C_REF + feedback + parked + series + 191 * C_TRIM_UNIT;
-        total_p  = c2 + PAD + C_WIRE + C_REF + feedback + parked + series + 191 * C_TRIM_UNIT;
+        total_n  = c1 + PAD + C_WIRE + C_REF + feedback + parked + series + TRIM_ON_SUM * C_TRIM_UNIT;
+        total_p  = c2 + PAD + C_WIRE + C_REF + feedback + parked + series + TRIM_ON_SUM * C_TRIM_UNIT;
 
         // P2 charge: rotor up, C_R down, trim and centre up, balance down
         charge_n = VDD * (c1 - C_REF) + OFFSET_CHARGE / 2.0;

@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -172,7 +171,6 @@ def test_parameter_list():
 
 
 # MODEL AGAINST ITS CHARGE EQUATIONS
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_model_sweep_matches_charge_equations(tmp_path):
     image = tmp_path / "run.vvp"
     overrides = ".GAIN_DB_000(200), .GAIN_DB_025(200), .GAIN_DB_050(200), .GAIN_DB_075(200), .GAIN_DB_100(200), " \
