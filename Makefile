@@ -70,3 +70,11 @@ build/crossings/%.status:
 	@signoff sim $(CROSSING_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
 	  --samples $(if $(filter trim,$(basename $*)),2,0) \
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1; echo "$* $$?" > $@
+
+# CALIBRATION RECORD
+# 200 Monte Carlo parts of the model over the imbalance range, outside CI. Records and failures stay in
+# build/calibration.
+.PHONY: calibration
+calibration:
+	@mkdir -p build/calibration
+	$(PYTHON) scripts/logic.py calibration build/calibration

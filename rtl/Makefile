@@ -12,12 +12,12 @@ BENCH := $(ROOT)/tests/trim_ctrl_tb.sv
 
 all: test cosim
 
-# SELF-CHECKING BENCH
-# A bench that stops before its summary counts as one failure.
+# KNOWN-ANSWER BENCH
+# An ideal plant at exact codes. The sweeps around the model and the reset test are the logic bench
+# (scripts/logic.py). A bench that stops before its summary counts as one failure.
 test: $(BUILD)/logic/trim_ctrl_tb.vvp
 	@$(VVP) -n $< > $(BUILD)/logic/trim_ctrl_tb.log 2>&1; \
 	grep '^FAIL' $(BUILD)/logic/trim_ctrl_tb.log; \
-	grep '^reset unknowns' $(BUILD)/logic/trim_ctrl_tb.log; \
 	summary=$$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' $(BUILD)/logic/trim_ctrl_tb.log | tail -n 1); \
 	if [ -z "$$summary" ]; then \
 		echo "testbench stopped early, see $(BUILD)/logic/trim_ctrl_tb.log"; \
