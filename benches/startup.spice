@@ -8,8 +8,7 @@ eisfall-sense startup: supply ramp over 10 us with clocks running, output common
 .include benches/codes.spice
 .param accel=0 imbalance=0 trim=64 swap=0 ramp_from=0
 .include benches/gain_code.spice
-* Trapezoidal first; a stopped run is repeated under gear (the command's repeat).
-.options method=trap reltol=1e-4
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -251,17 +251,15 @@ def test_trim_carries_follow_the_seed():
     assert trim.CARRIES["63/64"] == 63.5 and trim.CARRIES["31/32"] == 31.5 and trim.CARRIES["95/96"] == 95.5
 
 
-def test_repeat_needs_its_tran_line_and_first_method():
+def test_repeat_needs_its_tran_line():
     assert runs.TRAN.search("t\n.control\n  tran 50n 18.75u\n.endc\n")
     with pytest.raises(ValueError):
-        runs.run_with_repeat("t\n.options method=trap\n.control\ntran 20n 1u\n.endc\n", Path("/nonexistent"), "x")
-    with pytest.raises(ValueError):
-        runs.run_with_repeat("t\n.options method=gear\n.control\ntran 50n 1u\n.endc\n", Path("/nonexistent"), "x")
+        runs.run_with_repeat("t\n.control\ntran 20n 1u\n.endc\n", Path("/nonexistent"), "x")
 
 
-def test_repeat_deck_moves_to_gear_with_a_tight_charge_tolerance_only():
-    deck = "t\n.options method=trap reltol=1e-4\n.control\n  tran 50n 18.75u\n.endc\n"
-    assert runs.repeat_deck(deck) == ("t\n.options method=trap reltol=1e-4\n.options method=gear chgtol=1e-16\n"
+def test_repeat_deck_tightens_the_charge_tolerance_only():
+    deck = "t\n.options method=gear reltol=1e-4\n.control\n  tran 50n 18.75u\n.endc\n"
+    assert runs.repeat_deck(deck) == ("t\n.options method=gear reltol=1e-4\n.options chgtol=1e-16\n"
                                       ".control\n  tran 50n 18.75u\n.endc\n")
 
 

@@ -81,13 +81,12 @@ def run(deck_text, directory, name):
 
 # ngspice stops some runs with "timestep too small" just after a clock edge. The kit's PSP model has no voltage
 # limiting, so a Newton iterate there can swing several volts past the rails and overflow in the model; every
-# retry at a shorter step then starts from that iterate and fails too (see the design notes). The command
-# benches' transients run trapezoidal integration first, which stopped least and runs fastest. A stopped run is
-# repeated once under gear integration with the charge tolerance chgtol cut from 1e-14 to 1e-16 C, below the
-# charge of a logic node, so that the truncation error shortens the steps through the edges; each bench prints
-# how many of its runs needed that.
-REPEAT_OPTIONS = ".options method=gear chgtol=1e-16\n"
-FIRST_METHOD = re.compile(r"^\.options method=trap\b", re.M)
+# retry at a shorter step then starts from that iterate and fails too (see the design notes). Every deck runs
+# with ngspice's node damping (the [spice] options), which bounds each iterate's change. A run that still
+# stops is repeated once with the charge tolerance chgtol cut from 1e-14 to 1e-16 C, below the charge of a
+# logic node, so that the truncation error shortens the steps through the edges; each bench prints how many
+# of its runs needed that.
+REPEAT_OPTIONS = ".options chgtol=1e-16\n"
 TRAN = re.compile(r"^(\s*tran) 50n ", re.M)
 CONTROL = re.compile(r"^\.control\s*$", re.M)
 repeated = []
@@ -105,12 +104,12 @@ def run_with_repeat(deck_text, directory, name):
 
 def run_with_repeat_in(deck_text, directory, name):
     """run_with_repeat(), and the folder of the run that finished."""
-    if not FIRST_METHOD.search(deck_text) or not TRAN.search(deck_text) or not CONTROL.search(deck_text):
-        raise ValueError(f"{name}: deck lacks the trapezoidal first run, the tran line with the 50 ns step limit "
-                         "or the control section that a repeat changes")
+    if not TRAN.search(deck_text) or not CONTROL.search(deck_text):
+        raise ValueError(f"{name}: deck lacks the tran line with the 50 ns step limit or the control section "
+                         "that a repeat changes")
     try:
         return run(deck_text, directory, name), directory / name
     except RuntimeError as error:
-        print(f"{name}: stopped, repeated under gear with chgtol=1e-16 ({error})")
+        print(f"{name}: stopped, repeated with chgtol=1e-16 ({error})")
         repeated.append(name)
         return run(repeat_deck(deck_text), directory, f"{name}_repeat"), directory / f"{name}_repeat"
