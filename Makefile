@@ -83,3 +83,15 @@ build/crossings/%.status:
 calibration:
 	@mkdir -p build/calibration
 	$(PYTHON) scripts/logic.py calibration build/calibration
+
+# DATASHEET PLOTS
+# Typical-corner runs of quick, noise and loop stay in build/plots; the PNGs in doc are committed.
+.PHONY: plots
+PLOT_BENCHES := quick noise loop
+
+plots: build $(foreach bench,$(PLOT_BENCHES),build/plots/$(bench)/spec/values.csv)
+	PYTHONPATH=scripts $(PYTHON) scripts/plots.py build/plots doc
+
+build/plots/%/spec/values.csv:
+	signoff sim signoff/sense.toml $* --corner tt -j 1 --out build/plots/$*
+	test -s $@

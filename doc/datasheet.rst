@@ -1,0 +1,379 @@
+eisfall-sense datasheet
+=======================
+
+eisfall-sense is an analog hard macro that reads a differential capacitive accelerometer over ±5 G at
+160 kHz. A fully differential switched-capacitor charge amplifier resets in P1 and transfers the sensor's
+charge onto its feedback capacitor C_A in P2, so the differential output at the end of P2 is
+Vdd·(C1 − C2)/C_A and the reading is ratiometric to the supply. Correlated double sampling at the OTA's
+inputs stores the OTA's offset and flicker noise on C_DS in P1 and removes them in P2. A StrongARM
+comparator decides the output's sign at the falling edge of P2. The offset is trimmed in production by a
+7-bit capacitor array and the sensitivity by a 5-bit array on C_A.
+
+The macro is built from IHP SG13G2 sg13_lv devices, MIM capacitors and poly resistors. The OTA with its
+common-mode feedback (ota_core) is drawn. Every other block is a schematic, and the trim controller is
+synthesizable SystemVerilog that sits outside the macro.
+
+Sources of figures
+------------------
+
+Every figure below names its source and the run that made it. We use three sources:
+
+- Model. The real-number SystemVerilog model of sensor, amplifier and arrays, run in Icarus.
+- Schematic. Every block from its schematic, with junction areas and estimated wire loads.
+- Extracted core. ota_core from its extracted layout and every other block from its schematic. Every
+  sign-off bench of the macro runs this way.
+
+The runs are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Label
+     - Run
+   * - CI fe9fe07
+     - the whole run of the CI script in a fresh clone of commit fe9fe07, ngspice 45
+   * - CI 7a96055
+     - the whole run of the CI script on commit 7a96055 (exit 0), the source of the loop and noise
+       figures at fast
+   * - sim ebaa7b7
+     - ``signoff sim signoff/sense.toml BENCH --corner tt`` on commit ebaa7b7, for the quick, noise and
+       loop benches, which also feed the plots
+   * - core 334fc59
+     - ``signoff run signoff/ota_core.toml`` on commit 334fc59, SIGNOFF PASS
+   * - notes 10ee15b, notes 43c3bfe
+     - ``signoff sim`` runs on those commits, recorded in the design notes
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V. The macro carries 92 pF of its own decoupling.
+   * - vss
+     - supply
+     - ground
+   * - ibias
+     - input
+     - bias current, 5 uA into the macro
+   * - p1_in
+     - input
+     - reset phase P1 from the chip's clock generator
+   * - p2_in
+     - input
+     - transfer phase P2, never overlapping P1
+   * - rdrv
+     - output
+     - rotor drive, low in P1 and at VDD from the rise of P2 to the rise of P1
+   * - sp
+     - analog
+     - stator of C1, joined to the summing node SUMN (+G raises C1)
+   * - sn
+     - analog
+     - stator of C2, joined to the summing node SUMP
+   * - outp, outn
+     - analog output
+     - amplifier outputs, VOUT = OUTP − OUTN, valid at the end of P2
+   * - cmp
+     - output
+     - comparator decision, 1 when VOUT > 0 with swap low, latched through P1
+   * - swap
+     - input
+     - exchanges the comparator's inputs, which inverts cmp
+   * - trim6 to trim0
+     - input
+     - offset trim code, 64 is zero trim, a higher code lowers VOUT
+   * - gain4 to gain0
+     - input
+     - gain trim code, static, a higher code lowers the sensitivity by about 0.9 % a code
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - supply
+     - 1.08 to 1.32 V
+   * - temperature
+     - −40 to 85 °C
+   * - sample rate
+     - 160 kHz (6.25 us cycle)
+   * - bias current
+     - 5 uA
+   * - input range
+     - ±5 G
+   * - sensor
+     - two 2 pF plates at 1.25 um gap, 2.185 pF at rest with the far-plate parasitic, 0.5 pF of pad on each
+       stator
+   * - sensor imbalance that the trim covers
+     - ±100 fF
+   * - output common mode
+     - VCM = 0.35·Vdd
+   * - differential full scale
+     - ±0.268·Vdd at ±5 G and gain code 16
+
+The corners are tt (27 °C, 1.2 V), slow (ss devices, MIM and resistors at their worst case, −40 °C, 1.08 V)
+and fast (ff devices, MIM and resistors at their best case, 85 °C, 1.32 V). Each corner runs at the gain code
+that the tester's search finds for it: 16 at tt, 8 at slow and 25 at fast.
+
+Electrical characteristics
+--------------------------
+
+Limits are the specification's. A blank cell was not measured at that corner, since the row is judged at the
+named corner alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source and run
+   * - transfer error against Vdd·(C1 − C2)/C_A, worst of −5, 0 and +5 G
+     - ±3 % FS
+     - −0.82 %
+     -
+     -
+     - extracted core, CI fe9fe07 and sim ebaa7b7
+   * - sensitivity at gain code 16, ±5 G secant
+     -
+     - 52.91 mV/V/G
+     -
+     -
+     - extracted core, sim ebaa7b7
+   * - sensitivity after the gain trim, against tt
+     - ±3 %
+     - 0
+     - +0.50 %
+     - −0.29 %
+     - extracted core, CI fe9fe07
+   * - settling error at the end of P2, full scale
+     - ≤ 0.1 %
+     - 0.010 %
+     - 0.009 %
+     - 0.027 %
+     - extracted core, CI fe9fe07
+   * - phase margin, worst of P1, P2 at 0 G and P2 at ±5 G
+     - ≥ 55°
+     - 88.7°
+     - 90.2°
+     - 88.3°
+     - extracted core, CI fe9fe07 (fast: CI 7a96055)
+   * - common-mode loop phase margin
+     - ≥ 55°
+     - 85.9°
+     - 84.0°
+     - 85.9°
+     - extracted core, CI fe9fe07 (fast: CI 7a96055)
+   * - gain booster loop margin
+     - ≥ 55°
+     - 77.7°
+     - 76.7°
+     - 78.1°
+     - extracted core, CI fe9fe07 (fast: CI 7a96055)
+   * - unity-gain frequency of the differential loop, P1 and P2 at 0 G
+     -
+     - 3.01, 2.56 MHz
+     -
+     -
+     - extracted core, sim ebaa7b7
+   * - OTA open-loop DC gain at zero and full-scale output
+     -
+     - 71.7, 71.3 dB
+     - 72.8, 72.7 dB
+     - 70.8, 70.0 dB
+     - schematic, notes 10ee15b
+   * - output common-mode error, ends of P1 and P2
+     - ≤ 50 mV
+     - 4.1 mV
+     - 3.1 mV
+     - 6.2 mV
+     - extracted core, CI fe9fe07
+   * - start-up from a supply ramp
+     - ≤ 20 cycles
+     - 8
+     - 9
+     - 7
+     - extracted core, CI fe9fe07
+   * - noise, estimate from .noise folded to fs/2 (stretch limit 15)
+     - ≤ 25 uG/rtHz
+     - 20.3
+     - 20.9
+     - 20.7
+     - extracted core, CI fe9fe07 (fast: CI 7a96055)
+   * - supply power
+     - ≤ 150 uW
+     - 71.5 uW
+     -
+     -
+     - extracted core, CI fe9fe07
+   * - comparator kick, VOUT ±50 ns about the decision
+     - ≤ 0.1 LSB
+     - 0.027 LSB
+     -
+     -
+     - extracted core, CI fe9fe07 and sim ebaa7b7
+   * - offset before trim, 16 Monte Carlo samples, worst
+     - ≤ 1270 mG
+     -
+     - 833 mG
+     -
+     - extracted core, CI fe9fe07
+   * - offset after trim at +100, −100 fF and one carry, 16 samples, worst
+     - ≤ 40 mG
+     -
+     - 28.0 mG
+     -
+     - extracted core, CI fe9fe07
+   * - trim searches converged
+     - every sample
+     -
+     - 16 of 16
+     -
+     - extracted core, CI fe9fe07
+
+The noise estimate is a .noise estimate of a clocked circuit, since ngspice has no periodic noise analysis.
+It misses the stretch limit of 15 uG/rtHz at every corner. The sensor's Brownian noise (about 17 uG/rtHz) is
+not included.
+
+The following figures are not yet available:
+
+- Agreement of the model with the transistors on sensitivity (within 2 %) and the nonlinearity over ±5 G
+  (stretch, 0.2 % FS). The model's bench is not part of sign-off yet.
+- Supply power and transfer error at slow and fast, which no bench measures.
+- Any figure of the drawn macro as a whole, because only ota_core is drawn.
+
+Some benches' transients stopped with "timestep too small" and ran through on their one repeat (five trim
+decks in four samples, and the gain search deck at code 9 at slow, in CI fe9fe07). Those rows stay open in
+the pending list, and the cause is not found.
+
+Timing
+------
+
+Every cycle is 6.25 us and starts with P1 high. The clock pins are driven with 2 ns edges through 100 Ω.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time in the cycle
+   * - P1 falls, the controller samples cmp and steps the trim code
+     - 3.05 us
+   * - P2 rises, DRV is set, rdrv rises and the charge transfer starts
+     - 3.152 us
+   * - VOUT is read
+     - 6.136 us
+   * - P2 falls, the comparator's hold switches open and it decides
+     - 6.146 us
+   * - P1 rises, DRV is cleared and the amplifier resets
+     - 6.248 us
+
+The non-overlap is 100 ns at each end of P2. DRV is held from the rise of P2 to the rise of P1, so no drive
+moves across the P2-to-P1 gap and the output is still when the comparator decides. The comparator samples
+VOUT on 0.39 pF hold capacitors that open on its clock's falling edge, and its strobe follows once both
+switch paths are open, so its kick lands on those capacitors and not on the amplifier.
+
+.. figure:: cycle.png
+
+   VOUT and the phases in the third cycle at +5 G, tt, from a copy of the quick deck run by
+   ``make plots`` (extracted core, commit ebaa7b7). CLK is the comparator clock.
+
+Offset trim
+-----------
+
+The offset trim runs at 0 G with the sensor as mounted. The trim controller steps on the falling edge of P1,
+when every drive is low, and runs two 7-bit binary searches. Each search starts at code 64 with bit 6 on
+trial. On each step the trial bit is kept when cmp is 1 (swap low) or 0 (swap high), and the next lower bit
+goes on trial. After the seventh decision the code found is held on the pins for one cycle, so that the
+tester can read it.
+
+1. The first search runs with swap low and ends at N1.
+2. The controller raises swap, which exchanges the comparator's inputs, and runs the second search from 64.
+   It ends at N2.
+3. The controller drives (N1 + N2 + 1) >> 1, lowers swap and asserts done. The comparator's own offset
+   moves N1 and N2 in opposite directions and drops out of the mean. Rounding half up bounds the residue to
+   −0.5 to +1 LSB.
+
+A trim from start to done takes 17 cycles (106 us). Converged means that both searches finished and
+neither ended at code 0 or 127. One trim unit is 2.544 fF (2.778 fF with the MIM at its worst case), and the
+array spans −163 to +160 fF.
+
+.. figure:: trim_search.png
+
+   Trim code at the end of each P2 with a +100 fF imbalance at tt, without mismatch or injected noise, from
+   a copy of the trim deck run by ``make plots`` (extracted core, commit ebaa7b7). The shaded cycles have
+   swap high. Both searches end at 103, which is also the final code.
+
+Gain trim
+---------
+
+The MIM tolerance moves C_A by ±10 %, while the off-chip sensor does not follow it, so the sensitivity is
+trimmed at test. The tester measures at −5 and +5 G at 27 °C and 1.2 V and sets the gain code whose
+sensitivity lies nearest to 52.91 mV/V/G, the typical corner's at code 16. The first code tried is the one
+computed from the MIM corner, and the gain array's relation places the next. The search ends when two
+adjacent codes lie on either side of the target. One code is 0.9 % of sensitivity, and the range is −14 to
++14 %. In notes 43c3bfe (schematic) the search found 16, 8 and 25 at tt, slow and fast in two codes each.
+
+Plots
+-----
+
+.. figure:: transfer.png
+
+   VOUT against acceleration at gain code 16 and 1.2 V. The line is the model at the default parameters in
+   its source, run by ``make plots`` (commit ebaa7b7), not at parameters from block runs. The squares are the
+   quick deck at tt (extracted core, sim ebaa7b7). The lower panel is the error against Vdd·(C1 − C2)/C_A
+   in percent of full scale.
+
+.. figure:: loop_gain.png
+
+   Differential loop gain at 0 G in P1 and P2 at tt, from the Middlebrook injections of the loop bench
+   (extracted core, sim ebaa7b7).
+
+.. figure:: noise.png
+
+   Noise spectra at tt from copies of the noise bench's held .noise decks, run by ``make plots`` (extracted
+   core, commit ebaa7b7). P1 is the noise at G that C_DS samples, P2 the differential output noise. The
+   bench folds both into the 20.3 uG/rtHz estimate above.
+
+Layout
+------
+
+Only ota_core, the OTA with its CMFB capacitors and switches, is drawn. The input pair is interdigitated in
+common centroid with a dummy at each end, and the CMFB is mirrored about the vertical axis. The size of the
+whole macro is not available yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source and run
+   * - ota_core size
+     - 141.1 × 188.4 um (26,594 um²)
+     - layout, core 334fc59
+   * - DRC, kit KLayout deck
+     - no violation
+     - layout, core 334fc59
+   * - LVS, netgen
+     - match, 55 MOS, 6 MIM, 19 ports
+     - layout, core 334fc59
+   * - extracted wiring capacitance
+     - 1491 fF
+     - extracted core, core 334fc59
+   * - lowest loop margin, differential and CM, P1 and P2
+     - 85.95° tt, 86.64° slow, 85.92° fast
+     - extracted core, core 334fc59
+
+.. figure:: ota_core.png
+
+   ota_core as drawn, rendered by ``make png`` from the GDS of ``make layout``.
