@@ -7,7 +7,7 @@ eisfall-sense loop: the transient that the held analyses start from
 .include benches/open_top.spice
 .param accel=0 imbalance=0 trim=64 swap=0
 .include benches/gain_code.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 nodedamping=1 absdv=0.5 reldv=2
 
 * BOOSTER BREAKS
 * The loop bench's copy of the cells moves the drains and sources on each NMOS cascode gate net onto

@@ -15,7 +15,7 @@ eisfall-sense secant: whole circuit at -5 and +5 G at a gain code that the comma
 .param cmctl_start=0.2165
 .ic v(xdut.sump)={vcm_nominal} v(xdut.sumn)={vcm_nominal} v(xdut.gp)={vcm_nominal} v(xdut.gn)={vcm_nominal}
 .ic v(xdut.cmctl)={cmctl_start}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 nodedamping=1 absdv=0.5 reldv=2
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ eisfall-sense settle: end of P2 against a P2 held ten times longer, +-5 G
 .include benches/start.spice
 .param accel=0 imbalance=0 trim=64 swap=0
 .include benches/gain_code.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 nodedamping=1 absdv=0.5 reldv=2
 
 * CLOCKS
 * Two ordinary cycles, then a P2 of 29.96 us in place of 2.996 us.

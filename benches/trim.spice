@@ -7,7 +7,7 @@ eisfall-sense trim: the controller's two searches at 0 G with an imbalanced sens
 .include benches/start.spice
 .param accel=0 imbalance=100f noise_level=0
 .include benches/gain_code.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 nodedamping=1 absdv=0.5 reldv=2
 
 * SENSOR WITH NOISE
 * The circuit's own noise enters in series with the SP stator, on the bench side of the pin. Its level changes

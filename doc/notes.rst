@@ -306,14 +306,21 @@ Newton iterates past the rails at the clock edges
     so the truncation error does not shorten the steps through those edges. With chgtol 1e-16 C the chain
     deck, the noise transients of samples 1 and 8 and the trim decks of samples 1 and 4 (+100 fF) ran
     through under gear and trapezoidal integration alike, at 1.5 to 2 times the CPU time.
-  - Trapezoidal integration stopped in none of the 16 noise transients of that run (gear: 5) and in one of
-    eight trim decks, and took about 40 % less CPU time than gear; its trim decks of samples 1 to 3 gave the
-    same codes as gear, with every output within 1.5 uV.
+  - Trapezoidal integration stopped in none of the 16 noise transients of that run (gear: 5) and took about
+    40 % less CPU time than gear, with the same codes and outputs within 1.5 uV in the trim decks of samples 1
+    to 3. In the whole CI run of 2959da3, which ran the command benches' transients trapezoidal first, it
+    stopped in 12 of about 40 trim decks, and the start-up deck at tt stopped under it at 9.4026 us and again
+    under gear with chgtol 1e-16 at 46.902 us. That run was ended before its report.
+  - ngspice's node damping (options nodedamping=1, absdv=0.5, reldv=2) bounds the change of every node from
+    one Newton iterate to the next. Under gear with it, all 16 trim decks that had stopped in the CI runs of
+    4f04ffd and 2959da3 ran through, at about the same CPU time, and 15 of the 16 noise transients of 4f04ffd
+    did; the noise transient of sample 8 (12.4986 us) and the start-up deck at tt (43.6534 us) still stopped,
+    and both ran through with chgtol at 1e-16 C added. Outputs agree with the undamped runs within 0.3 uV.
 
-  The command benches' transients (trim, the settling transients of loop and noise, chain and startup) now
-  run trapezoidal integration first, and a stopped run is repeated once under gear with chgtol at 1e-16 C.
-  The plain decks that signoff runs itself keep gear. The stops are still not removed, so the repeat rows
-  stay.
+  Every transient deck now runs with node damping (the held decks of loop and noise and the DC and AC
+  benches do not: with it the model bench's DC gain sweep of the core read 0.6 dB apart at +-110 % of full
+  scale), and a command-bench transient that stops is repeated once with chgtol at 1e-16 C. The repeat rows
+  stay until whole CI runs show no repeat.
 
 Held operating point from the default guess
   In the same run the amplifier's noise deck of three slow Monte Carlo samples (1, 2 and 14) failed its P1

@@ -13,8 +13,9 @@ SWITCHES = {"p1": (1, 0), "p2": (0, 1)}             # vp1, vp2 in the static pha
 LEVELS = ("level_gp", "level_gn", "level_sp", "level_sn", "level_cm")
 
 # With nodesets, .op on the KLU solver stopped with "out of memory" at once, and ngspice's .noise does not run
-# on KLU, so the held decks take Sparse.
-SOLVER = ".options sparse\n"
+# on KLU, so the held decks take Sparse. They run undamped, as the DC benches do: node damping is for the
+# transients' clock edges.
+SOLVER = ".options sparse nodedamping=0\n"
 
 # Some held .op runs still end in a solution that is not a number, and which set of numerics gets through
 # changes by chance, as with the stopped transients (see the design notes). Such a deck is repeated under two

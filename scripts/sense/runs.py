@@ -81,8 +81,8 @@ def run(deck_text, directory, name):
 
 # ngspice stops some runs with "timestep too small" just after a clock edge. The kit's PSP model has no voltage
 # limiting, so a Newton iterate there can swing several volts past the rails and overflow in the model; every
-# retry at a shorter step then starts from that iterate and fails too (see the design notes). Every deck runs
-# with ngspice's node damping (the [spice] options), which bounds each iterate's change. A run that still
+# retry at a shorter step then starts from that iterate and fails too (see the design notes). Every transient
+# deck sets ngspice's node damping, which bounds each iterate's change. A run that still
 # stops is repeated once with the charge tolerance chgtol cut from 1e-14 to 1e-16 C, below the charge of a
 # logic node, so that the truncation error shortens the steps through the edges; each bench prints how many
 # of its runs needed that.
