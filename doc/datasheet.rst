@@ -30,11 +30,8 @@ The runs are:
 
    * - Label
      - Run
-   * - CI fe9fe07
-     - the whole run of the CI script in a fresh clone of commit fe9fe07, ngspice 45
-   * - CI 7a96055
-     - the whole run of the CI script on commit 7a96055 (exit 0), the source of the loop and noise
-       figures at fast
+   * - CI dfa5b6f
+     - the whole run of the CI script in a fresh clone of commit dfa5b6f, ngspice 45, exit 0 in 1761 s
    * - sim ebaa7b7
      - ``signoff sim signoff/sense.toml BENCH --corner tt`` on commit ebaa7b7, for the quick, noise and
        loop benches, which also feed the plots
@@ -144,7 +141,7 @@ named corner alone.
      - −0.82 %
      -
      -
-     - extracted core, CI fe9fe07 and sim ebaa7b7
+     - extracted core, CI dfa5b6f and sim ebaa7b7
    * - sensitivity at gain code 16, ±5 G secant
      -
      - 52.91 mV/V/G
@@ -154,33 +151,33 @@ named corner alone.
    * - sensitivity after the gain trim, against tt
      - ±3 %
      - 0
-     - +0.50 %
+     - +0.51 %
      - −0.29 %
-     - extracted core, CI fe9fe07
+     - extracted core, CI dfa5b6f
    * - settling error at the end of P2, full scale
      - ≤ 0.1 %
      - 0.010 %
      - 0.009 %
      - 0.027 %
-     - extracted core, CI fe9fe07
+     - extracted core, CI dfa5b6f
    * - phase margin, worst of P1, P2 at 0 G and P2 at ±5 G
      - ≥ 55°
      - 88.7°
      - 90.2°
      - 88.3°
-     - extracted core, CI fe9fe07 (fast: CI 7a96055)
+     - extracted core, CI dfa5b6f
    * - common-mode loop phase margin
      - ≥ 55°
      - 85.9°
      - 84.0°
      - 85.9°
-     - extracted core, CI fe9fe07 (fast: CI 7a96055)
+     - extracted core, CI dfa5b6f
    * - gain booster loop margin
      - ≥ 55°
      - 77.7°
      - 76.7°
      - 78.1°
-     - extracted core, CI fe9fe07 (fast: CI 7a96055)
+     - extracted core, CI dfa5b6f
    * - unity-gain frequency of the differential loop, P1 and P2 at 0 G
      -
      - 3.01, 2.56 MHz
@@ -198,64 +195,94 @@ named corner alone.
      - 4.1 mV
      - 3.1 mV
      - 6.2 mV
-     - extracted core, CI fe9fe07
+     - extracted core, CI dfa5b6f
    * - start-up from a supply ramp
      - ≤ 20 cycles
      - 8
      - 9
      - 7
-     - extracted core, CI fe9fe07
+     - extracted core, CI dfa5b6f
    * - noise, estimate from .noise folded to fs/2 (stretch limit 15)
      - ≤ 25 uG/rtHz
      - 20.3
      - 20.9
      - 20.7
-     - extracted core, CI fe9fe07 (fast: CI 7a96055)
+     - extracted core, CI dfa5b6f
    * - supply power
      - ≤ 150 uW
      - 71.5 uW
      -
      -
-     - extracted core, CI fe9fe07
+     - extracted core, CI dfa5b6f
    * - comparator kick, VOUT ±50 ns about the decision
      - ≤ 0.1 LSB
      - 0.027 LSB
      -
      -
-     - extracted core, CI fe9fe07 and sim ebaa7b7
+     - extracted core, CI dfa5b6f and sim ebaa7b7
    * - offset before trim, 16 Monte Carlo samples, worst
      - ≤ 1270 mG
      -
-     - 833 mG
+     - 852 mG
      -
-     - extracted core, CI fe9fe07
+     - extracted core, CI dfa5b6f
    * - offset after trim at +100, −100 fF and one carry, 16 samples, worst
      - ≤ 40 mG
      -
-     - 28.0 mG
+     - 20.6 mG
      -
-     - extracted core, CI fe9fe07
+     - extracted core, CI dfa5b6f
    * - trim searches converged
      - every sample
      -
      - 16 of 16
      -
-     - extracted core, CI fe9fe07
+     - extracted core, CI dfa5b6f
 
 The noise estimate is a .noise estimate of a clocked circuit, since ngspice has no periodic noise analysis.
 It misses the stretch limit of 15 uG/rtHz at every corner. The sensor's Brownian noise (about 17 uG/rtHz) is
 not included.
 
-The following figures are not yet available:
+The model bench compares the real-number model with the transistors at each corner (CI dfa5b6f, extracted
+core against the model with parameters from block runs at that corner):
 
-- Agreement of the model with the transistors on sensitivity (within 2 %) and the nonlinearity over ±5 G
-  (stretch, 0.2 % FS). The model's bench is not part of sign-off yet.
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - sensitivity, model
+     -
+     - 52.926 mV/V/G
+     - 53.148 mV/V/G
+     - 52.840 mV/V/G
+   * - sensitivity, transistors, ±5 G secant
+     -
+     - 52.918 mV/V/G
+     - 53.186 mV/V/G
+     - 52.764 mV/V/G
+   * - model against transistors
+     - ≤ 2 %
+     - 0.016 %
+     - 0.071 %
+     - 0.144 %
+   * - nonlinearity over ±5 G, model (stretch)
+     - ≤ 0.2 % FS
+     - 0.222 %
+     - 0.209 %
+     - 0.238 %
+
+The nonlinearity misses its stretch limit at every corner. The following figures are not available:
+
 - Supply power and transfer error at slow and fast, which no bench measures.
 - Any figure of the drawn macro as a whole, because only ota_core is drawn.
 
-Some benches' transients stopped with "timestep too small" and ran through on their one repeat (five trim
-decks in four samples, and the gain search deck at code 9 at slow, in CI fe9fe07). Those rows stay open in
-the pending list, and the cause is not found.
+Some transients stopped with "timestep too small" at a clock edge and ran through on their one repeat (five
+decks in four trim samples and the gain search decks at codes 8 and 9 at slow, in CI dfa5b6f). Those rows
+stay open in the pending list.
 
 Timing
 ------

@@ -450,6 +450,85 @@ Noise at the fast corner
   (signoff sim noise, schematic). At fast each input device gives 8.4 uG/rtHz of it, each PMOS load 6.2, and
   each side's NMOS sinks 7.0 (5.2 from xsinkn, 4.7 from xctln), all added in power.
 
+Real-number model
+-----------------
+
+rtl/sense_model.sv solves, each cycle, the P2 charge balance of both summing nodes with the output common
+mode held by the CMFB, the OTA's gain interpolated against output swing, and G coupled to SUM through C_DS
+against the gate. The model bench (scripts/model.py) reads the capacitors from the cells at the corner's MIM,
+takes the gain table from core_gain and the settling time constant and 0 G offset from benches/p2_step.spice,
+and compares the model's +-5 G secant with the whole circuit's at the corner's gain code.
+
+Figures from the whole CI run of dfa5b6f, extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (mV/V/G)
+     - Transistors (mV/V/G)
+     - Error
+     - Nonlinearity, model
+   * - tt
+     - 52.926
+     - 52.918
+     - 0.016 %
+     - 0.222 % FS
+   * - slow
+     - 53.148
+     - 53.186
+     - 0.071 %
+     - 0.209 % FS
+   * - fast
+     - 52.840
+     - 52.764
+     - 0.144 %
+     - 0.238 % FS
+
+Nonlinearity over the stretch row
+  The common charge on each summing node grows with x squared, so the nodes' common mode rises by about
+  0.6 % of Vdd at full scale and the plates see a shorter step. That term alone gives 0.22 % FS at tt. The
+  stretch row stays unmet.
+
+What the model bench does not compare
+  The model's settling error is set by its time constant (about 60 ns against a 2994 ns transfer) and is
+  effectively zero, while the block run's end-of-P2 error (0.002 to 0.009 %) comes from a drift after P2.
+  The 0 G offset comes from the same block run that it is compared with. The model's noise holds only the G
+  switches' kT/C, about a quarter of the noise bench's figure, and no block run of the model bench gives the
+  transistors' noise. The gate capacitance of 0.4 pF is an estimate.
+
+Logic bench
+-----------
+
+We run trim_ctrl in Icarus around the real-number model at gain code 16. The bench sweeps 41 imbalances over
++-100 fF and five comparator offsets across the 3 sigma range of 15 mV, each once without and once with
+0.36 mV of seeded decision noise. The offset and the noise are added on the bench side after the swap,
+because the model's comparator offset is fixed when it is compiled, and the model's own noise is turned off
+so that the bench knows every draw. Each trial code, both held codes, the rounded mean and the held final
+code are checked. The residue must lie within the quantisation band of -0.5 to +1 LSB, widened in noisy runs
+by the mean of the two searches' largest draws. In the CI run of dfa5b6f the bench gave no failure and the
+reset test (from power-up, from 64 random and 4 partly unknown register states and from 32 resets in the
+middle of a search) left no unknown output. The planted fault, a mean that rounds down, fails the bench.
+The known-answer bench with an ideal plant (``make -C rtl test``) keeps the searches that end at the array's
+ends, which the model sweep never reaches.
+
+Flow bench
+----------
+
+We run the kit's stock OpenROAD flow on trim_ctrl to the routed design (flow/trim_ctrl, scripts/flow.py) and
+time the result at the slow and fast Liberty corners with 5 % early and late derates and OpenRCX parasitics.
+The comparator's decision is taken to arrive between 3.096 and 3.196 us after the clock edge, because P2
+falls 3.096 us after it. The outputs must settle within 50 ns of the edge, half the gap before P2 rises, so
+that the trim array and the swap switches hold the new code at the rise of P2. In the CI run of dfa5b6f the
+router left no violation, the worst setup slack was 48.74 ns and the worst hold slack 0.050 ns; the flow
+repairs hold to a 0.05 ns margin. In a run of the same flow on aa01192, whose timing reports were read, the
+worst setup path ran from the trim register to the trim[6] output at slow and the worst hold path from a
+trim register back to its own input at fast. OpenRCX has one nominal rule set here, so both corners use the same extraction. The
+bench fails if its timing run prints any warning, because a constraint whose name matches nothing is only a
+warning in OpenSTA and leaves its paths untimed. trim_ctrl's reset is asynchronous with no synchroniser on
+its release, and the constraints time it as a synchronous input, so the chip must release it away from a
+clock edge, as the trim bench does in the middle of P1.
+
 Crossings
 ---------
 
