@@ -341,6 +341,13 @@ array spans −163 to +160 fF.
    a copy of the trim deck run by ``make plots`` (extracted core, commit ebaa7b7). The shaded cycles have
    swap high. Both searches end at 103, which is also the final code.
 
+The full calibration record runs on the model outside CI (``make calibration``, commit f0af63a): 200
+Monte Carlo parts, each with its own comparator offset and decision-noise seed, over 41 imbalances across
+±100 fF at gain code 16. Every one of the 8200 trims converged and none failed a check of the logic bench.
+The residue lay between −0.90 and +1.55 LSB, and the worst offset after trim was 31.6 mG, referred through the
+plates' slope at 0 G. These are model figures. The parts differ only in comparator offset and noise, since
+the model's own offset parameters are fixed at compile time.
+
 Gain trim
 ---------
 

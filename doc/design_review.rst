@@ -165,5 +165,7 @@ One reviewer read the specification and the changed plan after the first landing
      - serious
      - Trim decks of 20 cycles in place of 50, noise only in the decision cycles, the slope taken from the
        trim decks themselves, a 50 ns step limit, one repeat in place of five sets of numerics, the KLU
-       solver for the transients, and a sample's three trim decks run at once.
-     - The README's table of CPU minutes by bench from the whole CI run, and CI's 30-minute aim.
+       solver for the transients, a sample's three trim decks run at once, and the drawn core's fingers
+       joined in the simulated netlist (202 PSP instances down to 55).
+     - The README's table of time by bench from the whole CI run, and CI's 30-minute aim: the run of
+       dfa5b6f took 1761 s.

@@ -512,6 +512,10 @@ middle of a search) left no unknown output. The planted fault, a mean that round
 The known-answer bench with an ideal plant (``make -C rtl test``) keeps the searches that end at the array's
 ends, which the model sweep never reaches.
 
+``make calibration`` on f0af63a ran 200 Monte Carlo parts on the model, each over the 41 imbalances with its
+own comparator offset and noise seed. It gave no failure in 8200 runs, residues of -0.90 to +1.55 LSB and a
+worst offset after trim of 31.6 mG, referred through the plates' slope at 0 G. These are model figures.
+
 Flow bench
 ----------
 
