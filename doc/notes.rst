@@ -322,6 +322,14 @@ Newton iterates past the rails at the clock edges
   scale), and a command-bench transient that stops is repeated once with chgtol at 1e-16 C. The repeat rows
   stay until whole CI runs show no repeat.
 
+  In the whole CI run of 172e932 (same circuits and numerics as dfa5b6f) the stops fell elsewhere: the
+  start-up deck at slow stopped at 112.4 us, and the -100 fF trim deck of sample 3 stopped at 93.66 us and
+  again on its gear repeat at 46.902 us, the P2 rise at which five of that run's 14 stops fell. So the stops
+  vary between runs of the same decks, and that run failed. Both of those decks ran through under
+  trapezoidal integration with chgtol at 1e-16 C (copies run outside CI), as had every other hard case tried
+  (the noise transient of sample 8, the start-up deck at tt, and trim decks of samples 1 and 4), so the one
+  repeat now runs trapezoidal with that tolerance.
+
 Held operating point from the default guess
   In the same run the amplifier's noise deck of three slow Monte Carlo samples (1, 2 and 14) failed its P1
   .op in gmin stepping, source stepping and the transient ramp, on both runs, since the repeat changed only

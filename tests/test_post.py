@@ -257,9 +257,9 @@ def test_repeat_needs_its_tran_line():
         runs.run_with_repeat("t\n.control\ntran 20n 1u\n.endc\n", Path("/nonexistent"), "x")
 
 
-def test_repeat_deck_tightens_the_charge_tolerance_only():
+def test_repeat_deck_moves_to_trapezoidal_with_a_tight_charge_tolerance_only():
     deck = "t\n.options method=gear reltol=1e-4\n.control\n  tran 50n 18.75u\n.endc\n"
-    assert runs.repeat_deck(deck) == ("t\n.options method=gear reltol=1e-4\n.options chgtol=1e-16\n"
+    assert runs.repeat_deck(deck) == ("t\n.options method=gear reltol=1e-4\n.options method=trap chgtol=1e-16\n"
                                       ".control\n  tran 50n 18.75u\n.endc\n")
 
 

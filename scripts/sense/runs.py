@@ -82,11 +82,11 @@ def run(deck_text, directory, name):
 # ngspice stops some runs with "timestep too small" just after a clock edge. The kit's PSP model has no voltage
 # limiting, so a Newton iterate there can swing several volts past the rails and overflow in the model; every
 # retry at a shorter step then starts from that iterate and fails too (see the design notes). Every transient
-# deck sets ngspice's node damping, which bounds each iterate's change. A run that still
-# stops is repeated once with the charge tolerance chgtol cut from 1e-14 to 1e-16 C, below the charge of a
-# logic node, so that the truncation error shortens the steps through the edges; each bench prints how many
-# of its runs needed that.
-REPEAT_OPTIONS = ".options chgtol=1e-16\n"
+# deck sets ngspice's node damping, which bounds each iterate's change. A run that still stops is repeated
+# once under trapezoidal integration with the charge tolerance chgtol cut from 1e-14 to 1e-16 C, below the
+# charge of a logic node, so that the truncation error shortens the steps through the edges and the steps fall
+# elsewhere; each bench prints how many of its runs needed that.
+REPEAT_OPTIONS = ".options method=trap chgtol=1e-16\n"
 TRAN = re.compile(r"^(\s*tran) 50n ", re.M)
 CONTROL = re.compile(r"^\.control\s*$", re.M)
 repeated = []
@@ -110,6 +110,6 @@ def run_with_repeat_in(deck_text, directory, name):
     try:
         return run(deck_text, directory, name), directory / name
     except RuntimeError as error:
-        print(f"{name}: stopped, repeated with chgtol=1e-16 ({error})")
+        print(f"{name}: stopped, repeated under trapezoidal integration with chgtol=1e-16 ({error})")
         repeated.append(name)
         return run(repeat_deck(deck_text), directory, f"{name}_repeat"), directory / f"{name}_repeat"
