@@ -71,8 +71,14 @@ Some transients stop with "timestep too small" just after a clock edge, where a 
 the kit's PSP model, which has no voltage limiting. Every transient deck runs with ngspice's node damping, and
 a command bench repeats a stopped transient once with a tighter charge tolerance. In this run the chain's
 search decks at codes 8 and 9 at slow, four +100 fF trim decks and one noise transient of the trim samples,
-and the noise bench's transient at tt ran through on that repeat. The design notes record the five attempts
-at the cause.
+and the noise bench's transient at tt ran through on that repeat. Where the stops fall varies between runs
+of the same decks: the whole run of 172e932, which differs from dfa5b6f only in documents, failed after
+2133 s, because the −100 fF trim deck of sample 3 stopped on its repeat as well, and the start-up deck at slow
+needed its repeat. The repeat now runs under trapezoidal integration, under which both of those decks ran
+through. With it, the whole run of 9b26a98 passed (exit 0) in 1884 s, 84 s over the 30-minute aim, with the
+same verdicts (ota_core SIGNOFF PASS, the macro SIGNOFF OPEN on the repeat rows only): two chain decks at
+slow, the start-up deck at tt and seven trim samples' decks ran through on their repeat. The design notes
+record the five attempts at the cause.
 
 The whole run took 1761 s, under the 30-minute aim. The time by bench below is the sum of each ngspice
 process's run time from its folder's file times. Up to about 19 processes shared the 8 cores while the trim
