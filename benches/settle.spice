@@ -8,14 +8,12 @@ eisfall-sense settle: end of P2 against a P2 held ten times longer, +-5 G
 .include benches/start.spice
 .param accel=0 imbalance=0 trim=64 swap=0
 .include benches/gain_code.spice
-.options method=gear reltol=1e-4 nodedamping=1 absdv=0.5 reldv=2
+.options method=gear reltol=1e-4 nodedamping=1
 
 * CLOCKS
 * Two ordinary cycles, then a P2 of 29.96 us in place of 2.996 us.
 .param long_p2=29.96u
-vp1 p1_unit 0 pwl(0 1 3.05u 1 3.052u 0 6.248u 0 6.25u 1 9.3u 1 9.302u 0 12.498u 0 12.5u 1 15.55u 1 15.552u 0)
-vp2 p2_unit 0 pwl(0 0 3.152u 0 3.154u 1 6.146u 1 6.148u 0 9.402u 0 9.404u 1 12.396u 1 12.398u 0
-+ 15.652u 0 15.654u 1 {15.654u+long_p2} 1 {15.656u+long_p2} 0)
+.include benches/clocks_long_p2.spice
 
 .control
 set num_threads=1
