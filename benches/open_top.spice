@@ -54,3 +54,7 @@ lhold_cm level_cm cmctl 1k
 * START IN P1
 .param cmctl_start={0.2165 - 0.704*(vdd - 1.2)}
 .ic v(sump)={vcm_nominal} v(sumn)={vcm_nominal} v(gp)={vcm_nominal} v(gn)={vcm_nominal} v(cmctl)={cmctl_start}
+* The StrongARM evaluates through P1, and an operating point with balanced inputs leaves its latch at the
+* metastable point, from which it resolved at a random instant inside one long step and stopped runs. It starts
+* decided, as a latch does at power-up.
+.ic v(xcomp.latp)={vdd} v(xcomp.latn)=0

@@ -15,7 +15,11 @@ eisfall-sense secant: whole circuit at -5 and +5 G at a gain code that the comma
 .param cmctl_start=0.2165
 .ic v(xdut.sump)={vcm_nominal} v(xdut.sumn)={vcm_nominal} v(xdut.gp)={vcm_nominal} v(xdut.gn)={vcm_nominal}
 .ic v(xdut.cmctl)={cmctl_start}
-.options method=gear reltol=1e-4 nodedamping=1 absdv=0.5 reldv=2
+* The StrongARM evaluates through P1, and an operating point with balanced inputs leaves its latch at the
+* metastable point, from which it resolved at a random instant inside one long step and stopped runs. It starts
+* decided, as a latch does at power-up.
+.ic v(xdut.xcomp.latp)={vdd} v(xdut.xcomp.latn)=0
+.options method=gear reltol=1e-4 nodedamping=1
 
 .control
 set num_threads=1

@@ -4,3 +4,7 @@
 .param cmctl_start={0.2165 - 0.704*(vdd - 1.2)}
 .ic v(xdut.sump)={vcm_nominal} v(xdut.sumn)={vcm_nominal} v(xdut.gp)={vcm_nominal} v(xdut.gn)={vcm_nominal}
 .ic v(xdut.cmctl)={cmctl_start}
+* The StrongARM evaluates through P1, and an operating point with balanced inputs leaves its latch at the
+* metastable point, from which it resolved at a random instant inside one long step and stopped runs. It starts
+* decided, as a latch does at power-up.
+.ic v(xdut.xcomp.latp)={vdd} v(xdut.xcomp.latn)=0
