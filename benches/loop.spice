@@ -7,7 +7,7 @@ eisfall-sense loop: the transient that the held analyses start from
 .include benches/open_top.spice
 .param accel=0 imbalance=0 trim=64 swap=0
 .include benches/gain_code.spice
-.options method=gear reltol=1e-4 nodedamping=1 absdv=0.5 reldv=2
+.options method=gear reltol=1e-4 nodedamping=1
 
 * BOOSTER BREAKS
 * The loop bench's copy of the cells moves the drains and sources on each NMOS cascode gate net onto
@@ -26,7 +26,7 @@ set num_threads=1
 alterparam imbalance=1f
 reset
 
-tran 50n 31.25u
+tran 50n 18.75u
 
 * The command bench reads the settled levels and every node's state at the ends of P1 and P2 from this file
 set filetype=binary

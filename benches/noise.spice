@@ -7,7 +7,7 @@ eisfall-sense noise: the transient that the held .noise runs start from
 .include benches/open_top.spice
 .param accel=0 imbalance=0 trim=64 swap=0
 .include benches/gain_code.spice
-.options method=gear reltol=1e-4 nodedamping=1 absdv=0.5 reldv=2
+.options method=gear reltol=1e-4 nodedamping=1
 
 .control
 set num_threads=1
@@ -17,7 +17,7 @@ set num_threads=1
 alterparam imbalance=1f
 reset
 
-tran 50n 31.25u
+tran 50n 18.75u
 meas tran corner_code find v(gain_code) at=0
 meas tran corner_mim find v(mim_ratio) at=0
 

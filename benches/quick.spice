@@ -9,7 +9,7 @@ eisfall-sense quick: whole circuit at -5, 0 and +5 G at the corner's gain code
 .include benches/start.spice
 .param accel=0 imbalance=0 trim=64 swap=0
 .include benches/gain_code.spice
-.options method=gear reltol=1e-4 nodedamping=1 absdv=0.5 reldv=2
+.options method=gear reltol=1e-4 nodedamping=1
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ eisfall-sense startup: supply ramp over 10 us with clocks running, output common
 .include benches/codes.spice
 .param accel=0 imbalance=0 trim=64 swap=0 ramp_from=0
 .include benches/gain_code.spice
-.options method=gear reltol=1e-4 nodedamping=1 absdv=0.5 reldv=2
+.options method=gear reltol=1e-4 nodedamping=1
 
 .control
 set num_threads=1

@@ -5,31 +5,27 @@ eisfall-sense trim: the controller's two searches at 0 G with an imbalanced sens
 .include benches/harness.spice
 .include benches/clocks.spice
 .include benches/start.spice
-.param accel=0 imbalance=100f noise_level=0
+.param accel=0 imbalance=100f
 .include benches/gain_code.spice
-.options method=gear reltol=1e-4 nodedamping=1 absdv=0.5 reldv=2
+.options method=gear reltol=1e-4 nodedamping=1
 
 * SENSOR WITH NOISE
-* The circuit's own noise enters in series with the SP stator, on the bench side of the pin. Its level changes
-* every half cycle inside the non-overlap gaps, so each decision sees the difference of two draws, and the trim
-* command sets noise_level to the per-decision sigma over sqrt(2), referred to the stator by C_A/C1. trrandom
-* draws from the run's seed, so each Monte Carlo sample has its own sequence. The gate lets the noise through
-* only in the cycles whose decisions the searches use (3 to 9 and 11 to 17); the offsets are read without it.
+* The circuit's own noise enters in series with the SP stator, on the bench side of the pin. The trim command
+* replaces the source below with a PWL under the sample's seed: a fresh level in every non-overlap gap of the
+* decision cycles (1 to 7 and 9 to 15), zero elsewhere, so each decision sees the difference of two draws and
+* the offsets are read without noise.
 xsensor rdrv sp_sensor sn vss sensor accel={accel} imbalance={imbalance}
-vnoise noise_raw 0 trrandom(2 {period/2} 3.1u {noise_level} 0)
-vgate noise_gate 0 pwl(0 0 {3*period-50n} 0 {3*period-48n} 1 {10*period-50n} 1 {10*period-48n} 0
-+ {11*period-50n} 0 {11*period-48n} 1 {18*period-50n} 1 {18*period-48n} 0)
-bnoise sp_sensor sp v = v(noise_raw)*v(noise_gate)
+vnoise sp_sensor sp dc 0
 xdut vdd vss ibias p1 p2 rdrv sp sn outp outn cmp swap
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 gain4 gain3 gain2 gain1 gain0 sense_top
 ccmp_load cmp 0 20f
 
 * CONTROLLER
 * The controller steps on P1's falling edge. rst_n starts high and pulses low, since the co-simulation sees
-* no falling edge on an input that is low from the start; start is high across the edge of cycle 3.
+* no falling edge on an input that is low from the start; start is high across the edge of cycle 1.
 * The bridges' two thresholds are equal, so a slow edge never passes through an unknown state.
 vrst rst_source 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 2u 0 2.002u {vdd})
-vstart start_source 0 pwl(0 0 {3*period+1u} 0 {3*period+1.002u} {vdd} {3*period+5u} {vdd} {3*period+5.002u} 0)
+vstart start_source 0 pwl(0 0 {period+1u} 0 {period+1.002u} {vdd} {period+5u} {vdd} {period+5.002u} 0)
 aclock_in [p1 rst_source start_source cmp] [p1_digital rst_digital start_digital cmp_digital] to_digital
 aclock_invert p1_digital clk_digital inverter
 acontroller [clk_digital rst_digital start_digital cmp_digital]
@@ -52,13 +48,13 @@ rswap swap_source swap 1k
 .control
 set num_threads=1
 save outp outn vdd trim6 trim5 trim4 trim3 trim2 trim1 trim0 swap done gain_code mim_ratio
-tran 50n 125u
+tran 50n 112.5u
 let vdiff = v(outp) - v(outn)
 let code = (64*v(trim6) + 32*v(trim5) + 16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0))/mean(v(vdd))
 
 * per-cycle outputs at the end of P2, and the codes that the controller holds
 let cycle = 0
-while cycle < 20
+while cycle < 18
   let at = cycle*6.25u + 6.136u
   meas tran vout find vdiff at=$&at
   meas tran code_now find code at=$&at

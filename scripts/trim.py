@@ -1,12 +1,7 @@
-"""Command bench: one Monte Carlo sample of the offset trim at 0 G, at +100 fF, at -100 fF and at one carry.
-
-Short .noise runs of the amplifier and the comparator's track-and-hold size the noise that each decision sees;
-each imbalance then runs the trim deck, in which the controller runs in ngspice. The three trim decks run at
-once, each in its own folder and ngspice process, so a sample ends in the time of one. Every deck shares the
-sample's header, so their mismatch draw is the same."""
-
+import argparse
 import math
 import os
+import random
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,12 +9,16 @@ from pathlib import Path
 import noise
 from sense import measure, runs
 
-CYCLES = 20
-BEFORE = 2                  # code 64, before start
-FIRST = 10                  # N1 held, swap low
-SECOND = 18                 # N2 held, swap high
-AFTER = (19,)               # final code
-IMBALANCE_LINE = ".param accel=0 imbalance=100f noise_level=0"
+CYCLES = 18
+BEFORE = 0                  # code 64, before start
+FIRST = 8                   # N1 held, swap low
+SECOND = 16                 # N2 held, swap high
+AFTER = (17,)               # final code
+DECISIONS = list(range(1, 8)) + list(range(9, 16))
+PERIOD = 6.25e-6
+EDGE = 2e-9
+IMBALANCE_LINE = ".param accel=0 imbalance=100f"
+NOISE_LINE = "vnoise sp_sensor sp dc 0"
 
 # Imbalances that put the searches' balance half a code past a carry, in units at the corner's MIM ratio
 CARRIES = {"63/64": 63.5, "31/32": 31.5, "95/96": 95.5}
@@ -41,6 +40,25 @@ def carry_for(seed):
     return list(CARRIES)[seed % len(CARRIES)]
 
 
+def noise_source(seed, level, label):
+    """The stator noise of one deck as a PWL source with 2 ns edges.
+
+    A fresh level starts 50 ns before each decision cycle, inside the P2-to-P1 gap, and another at 3.1 us into
+    the cycle, inside the P1-to-P2 gap; the level returns to zero before each hold cycle."""
+    draws = random.Random(f"{seed}-{label}")
+    changes = []
+    for cycle in DECISIONS:
+        changes.append((cycle * PERIOD - 50e-9, level * draws.gauss(0, 1)))
+        changes.append((cycle * PERIOD + 3.1e-6, level * draws.gauss(0, 1)))
+        if cycle + 1 not in DECISIONS:
+            changes.append(((cycle + 1) * PERIOD - 50e-9, 0.0))
+    corners, previous = ["0 0"], 0.0
+    for time, value in changes:
+        corners.append(f"{time:.12g} {previous:.6g} {time + EDGE:.12g} {value:.6g}")
+        previous = value
+    return f"{NOISE_LINE} pwl({' '.join(corners)})"
+
+
 def noise_sigma(header, netlist, directory):
     """Per-decision noise at the output (the amplifier's sample noise and the track-and-hold's, in power), and
     the corner's MIM ratio as the amplifier's deck computed it."""
@@ -53,26 +71,34 @@ def noise_sigma(header, netlist, directory):
     return math.hypot(amplifier_v, comparator_v), values["corner_mim"]
 
 
-def main():
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--carry", action="store_true", help="also run the imbalance half a code past a carry")
+    options = parser.parse_args(argv)
     directory, header, netlist, vdd = runs.command_settings()
     seed = int(os.environ["SIGNOFF_SEED"])
     template = Path("benches/trim.spice").read_text().replace("$ROOT", str(Path.cwd()))
-    if IMBALANCE_LINE not in template:
-        raise ValueError("trim deck has no imbalance line to set")
+    for line in (IMBALANCE_LINE, NOISE_LINE):
+        if template.count(line + "\n") != 1:
+            raise ValueError(f"trim deck has no single line '{line}' to set")
 
     sigma, mim = noise_sigma(header, netlist, directory)
     names = [f"{kind}_c{cycle}" for kind in ("vout", "code", "swap") for cycle in range(CYCLES)]
     names += ["corner_code", "corner_mim"]
 
     def trim_run(label, imbalance, level):
-        body = template.replace(IMBALANCE_LINE, f".param accel=0 imbalance={imbalance:.6g} noise_level={level:.6g}")
+        body = template.replace(IMBALANCE_LINE + "\n", f".param accel=0 imbalance={imbalance:.6g}\n")
+        body = body.replace(NOISE_LINE + "\n", noise_source(seed, level, label) + "\n")
         return measure.read_values(runs.run_with_repeat(runs.compose(body, header, netlist), directory, f"trim_{label}"), names)
 
     # the stator level that gives sigma at the output, set from the nominal C_A; the sample's own C_A follows
     level = sigma * measure.feedback_cap(16) / (math.sqrt(2) * measure.plate_caps(0.0)[0])
     print(f"noise_out_mv = {1000 * sigma:.6g}")
-    carry = carry_for(seed)
-    imbalances = {"pos": 100e-15, "neg": -100e-15, "carry": (CARRIES[carry] - 64) * measure.TRIM_UNIT * mim}
+    imbalances = {"pos": 100e-15, "neg": -100e-15}
+    if options.carry:
+        carry = carry_for(seed)
+        imbalances["carry"] = (CARRIES[carry] - 64) * measure.TRIM_UNIT * mim
+        print(f"carry = {carry}")
     with ThreadPoolExecutor(max_workers=len(imbalances)) as pool:
         futures = {label: pool.submit(trim_run, label, imbalance, level) for label, imbalance in imbalances.items()}
         results = {label: future.result() for label, future in futures.items()}
@@ -83,7 +109,6 @@ def main():
     slope = ((results["pos"][f"vout_c{BEFORE}"] - results["neg"][f"vout_c{BEFORE}"]) / 200e-15
              * measure.plate_slope_f_per_g())
     print(f"slope_mv_per_g = {1000 * slope:.6g}")
-    print(f"carry = {carry}")
 
     before, after, codes = [], [], []
     for label, values in results.items():
@@ -108,6 +133,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         sys.exit(f"trim: {error}")

@@ -1,20 +1,12 @@
-"""Static analyses with the amplifier's loops held at the levels that a transient settled at.
-
-A bench's transient writes every vector at the end of its run (settled.raw). Each held deck is that deck's
-circuit with a .nodeset for every node at its level at the end of the phase under test, and a control section
-that closes the holds. With guesses on the held nodes alone, the latches of the clock generator and the
-comparator, which have two stable states or no DC path in the static phases, took the .op of the -5 G P2
-deck at fast and of slow Monte Carlo sample 2 into a solution that is not a number."""
-
 from sense import measure, runs
 
-PHASE_ENDS = {"p1": 28.04e-6, "p2": 31.136e-6}     # ends of P1 and P2 in the fifth cycle
+PHASE_ENDS = {"p1": 15.54e-6, "p2": 18.636e-6}     # ends of P1 and P2 in the third cycle
 SWITCHES = {"p1": (1, 0), "p2": (0, 1)}             # vp1, vp2 in the static phase
 LEVELS = ("level_gp", "level_gn", "level_sp", "level_sn", "level_cm")
 
 # With nodesets, .op on the KLU solver stopped with "out of memory" at once, and ngspice's .noise does not run
-# on KLU, so the held decks take Sparse. They run undamped, as the DC benches do: node damping is for the
-# transients' clock edges.
+# on KLU, so the held decks take Sparse. They run without node damping, which would cut the .op's Newton steps:
+# with it, the model bench's DC sweep of the core read 0.6 dB apart at 110 % of full scale.
 SOLVER = ".options sparse nodedamping=0\n"
 
 # Some held .op runs still end in a solution that is not a number, and which set of numerics gets through
@@ -42,6 +34,9 @@ def settled(state):
     }
 
 
+# Every node gets a .nodeset, not only the held ones: with guesses on the held nodes alone, the latches of the
+# clock generator and the comparator, which have two stable states or no DC path in the static phases, took the
+# .op of the -5 G P2 deck at fast and of slow Monte Carlo sample 2 into a solution that is not a number.
 def held_deck(transient, static, state, phase, out_dir):
     """The transient deck's circuit with a .nodeset for every node, and the held control section."""
     circuit = transient[:transient.index(".control")]

@@ -1,5 +1,3 @@
-"""Plain ngspice runs for command benches: decks from a bench body, the corner's header and the cells."""
-
 import os
 import re
 import subprocess
@@ -79,13 +77,11 @@ def run(deck_text, directory, name):
     return text
 
 
-# ngspice stops some runs with "timestep too small" just after a clock edge. The kit's PSP model has no voltage
-# limiting, so a Newton iterate there can swing several volts past the rails and overflow in the model; every
-# retry at a shorter step then starts from that iterate and fails too (see the design notes). Every transient
-# deck sets ngspice's node damping, which bounds each iterate's change. A run that still stops is repeated
-# once under trapezoidal integration with the charge tolerance chgtol cut from 1e-14 to 1e-16 C, below the
-# charge of a logic node, so that the truncation error shortens the steps through the edges and the steps fall
-# elsewhere; each bench prints how many of its runs needed that.
+# ngspice stops some transients with "timestep too small". The kit's PSP model has no voltage limiting, and a
+# step that fails is retried from the failed Newton iterate, since the OSDI devices read the last iterate rather
+# than a prediction, so one iterate that swings volts past the rails can end the run (see the design notes). A
+# run that stops is repeated once under trapezoidal integration with chgtol cut from 1e-14 to 1e-16 C, and each
+# bench prints how many of its runs needed that.
 REPEAT_OPTIONS = ".options method=trap chgtol=1e-16\n"
 TRAN = re.compile(r"^(\s*tran) 50n ", re.M)
 CONTROL = re.compile(r"^\.control\s*$", re.M)
