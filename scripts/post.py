@@ -1,5 +1,3 @@
-"""Figures of a bench from the raw values its deck printed in $SIGNOFF_DIR/run.log."""
-
 import math
 import os
 import sys
@@ -145,12 +143,30 @@ def noise(values, vdd, directory):
     return figures
 
 
+TRIM_CODES = (0, 31, 32, 63, 64, 95, 96, 127)
+UNIT_TOLERANCE = 0.2
+
+
+def carry(values, vdd):
+    charges = {code: values[f"charge_c{code}"] for code in TRIM_CODES}
+    steps = measure.carry_steps(charges)
+    # The MIM corners move the unit by 10 %; a unit further off means the deck read the wrong window or unit.
+    unit = measure.trim_lsb(charges) / vdd
+    if abs(unit / measure.TRIM_UNIT - 1) > UNIT_TOLERANCE:
+        raise ValueError(f"mean step is {unit * 1e15:.3f} fF times vdd, not a trim unit")
+    figures = {f"step_{low}_{high}_lsb": step for (low, high), step in steps.items()}
+    figures["worst_step_lsb"] = measure.worst_step(steps.values())
+    figures["unit_ff"] = 1e15 * unit
+    return figures
+
+
 BENCHES = {
     "quick": (quick, [f"{kind}_{label}" for kind in ("vout", "kick") for label in ACCELS] + ["corner_code", "corner_mim"]),
     "cm": (common_mode, [f"cm_{phase}_{label}" for phase in ("p1", "p2") for label in ACCELS]),
     "power": (power, ["supply_current", "supply_voltage"]),
     "settle": (settle, [f"{kind}_{label}" for kind in ("vend", "vfinal") for label in ("m5", "p5")]),
     "startup": (startup, [f"cm_c{cycle}" for cycle in range(STARTUP_CYCLES)]),
+    "carry": (carry, [f"charge_c{code}" for code in TRIM_CODES]),
 }
 
 

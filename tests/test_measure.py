@@ -193,6 +193,67 @@ def test_trim_offsets_and_mean():
     assert measure.rounded_mean(127, 127) == 127
 
 
+def array_charges(unit=2.75e-15, codes=(0, 31, 32, 63, 64, 95, 96, 127)):
+    """Charges of an ideal array, the balance units' charge included."""
+    return {code: unit * (code - 64) for code in codes}
+
+
+def test_carry_steps_known_answer():
+    steps = measure.carry_steps(array_charges())
+    assert set(steps) == set(measure.CARRIES)
+    assert all(step == pytest.approx(1, abs=1e-12) for step in steps.values())
+    assert measure.trim_lsb(array_charges()) == pytest.approx(2.75e-15)
+
+
+@pytest.mark.parametrize("code, shift, carry, step", [
+    (64, 1.0, (63, 64), 2.0),
+    (64, -0.6, (63, 64), 0.4),
+    (32, 0.6, (31, 32), 1.6),
+    (95, 0.45, (95, 96), 0.55),
+])
+def test_carry_steps_catch_an_error_either_way(code, shift, carry, step):
+    charges = array_charges()
+    charges[code] += shift * 2.75e-15
+    steps = measure.carry_steps(charges)
+    assert steps[carry] == pytest.approx(step)
+    assert all(value == pytest.approx(1) for other, value in steps.items() if other != carry)
+
+
+def test_carry_step_keeps_its_sign():
+    charges = array_charges()
+    charges[63], charges[64] = charges[64], charges[63]
+    assert measure.carry_steps(charges)[(63, 64)] == pytest.approx(-1)
+
+
+def test_carry_lsb_is_the_sample_own_mean_step():
+    # an array 10 % large everywhere still steps by one LSB; a long top code moves the LSB
+    assert measure.carry_steps(array_charges(3.025e-15))[(31, 32)] == pytest.approx(1)
+    charges = array_charges()
+    charges[127] += 12.7 * 2.75e-15
+    assert measure.carry_steps(charges)[(31, 32)] == pytest.approx(1 / 1.1)
+
+
+def test_worst_step_is_farthest_from_one_in_both_orders():
+    assert measure.worst_step([1.3, 0.62]) == 0.62
+    assert measure.worst_step([0.62, 1.3]) == 0.62
+    assert measure.worst_step([0.7, 1.4, 1.0]) == 1.4
+    assert measure.worst_step([1.0, 1.4, 0.7]) == 1.4
+    assert measure.worst_step([1.2, -0.9]) == -0.9
+    with pytest.raises(ValueError):
+        measure.worst_step([])
+
+
+def test_carry_steps_fail_on_a_missing_code_or_a_falling_array():
+    with pytest.raises(ValueError):
+        measure.carry_steps(array_charges(codes=(0, 31, 32, 63, 64, 95, 127)))
+    with pytest.raises(ValueError):
+        measure.carry_steps(array_charges(codes=(31, 32, 63, 64, 95, 96, 127)))
+    with pytest.raises(ValueError):
+        measure.carry_steps(array_charges(-2.75e-15))
+    with pytest.raises(ValueError):
+        measure.carry_steps(array_charges(0.0))
+
+
 def test_zero_g_slope_against_secant():
     # 125.3 fF/G at 0 G against a secant of 128.6 fF/G over +-5 G
     assert measure.zero_g_share() == pytest.approx(125.3 / 128.6, rel=2e-3)

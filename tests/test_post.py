@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -164,6 +165,78 @@ def test_main_fails_on_missing_or_garbled_log(tmp_path):
     (tmp_path / "run.log").write_text("supply_current = -5e-5\nsupply_voltage = 1.2\n")
     good = subprocess.run([sys.executable, script, "power"], env=env, capture_output=True, text=True)
     assert good.returncode == 0 and "supply_uw = 60" in good.stdout
+
+
+UNIT_CHARGE = 1.08 * 2.777e-15      # a unit at MIM wcs, swung by the slow corner's supply
+
+
+def carry_values(shifts=None):
+    """Charges of an ideal array as the carry deck prints them, with some codes moved by a share of a unit."""
+    values = {f"charge_c{code}": UNIT_CHARGE * (code - 64) for code in post.TRIM_CODES}
+    for code, shift in (shifts or {}).items():
+        values[f"charge_c{code}"] += shift * UNIT_CHARGE
+    return values
+
+
+def test_carry_known_answer():
+    figures = post.carry(carry_values(), 1.08)
+    for name in ("step_63_64_lsb", "step_31_32_lsb", "step_95_96_lsb", "worst_step_lsb"):
+        assert figures[name] == pytest.approx(1)
+    assert figures["unit_ff"] == pytest.approx(2.777)
+
+
+@pytest.mark.parametrize("shifts, name, worst", [
+    ({64: 1.0}, "step_63_64_lsb", 2.0),
+    ({64: -2.0}, "step_63_64_lsb", -1.0),
+    ({32: -0.6}, "step_31_32_lsb", 0.4),
+    ({96: 0.7}, "step_95_96_lsb", 1.7),
+])
+def test_carry_step_error_is_caught(shifts, name, worst):
+    figures = post.carry(carry_values(shifts), 1.08)
+    assert figures[name] == pytest.approx(worst)
+    assert figures["worst_step_lsb"] == pytest.approx(worst)
+    assert not 0.5 <= figures["worst_step_lsb"] <= 1.5
+
+
+@pytest.mark.parametrize("shifts, worst", [
+    ({63: -0.3, 95: 0.25}, 1.3),
+    ({63: 0.25, 95: -0.3}, 1.3),
+    ({31: -0.3, 96: -0.38}, 0.62),
+    ({31: 0.38, 96: 0.3}, 0.62),
+])
+def test_carry_worst_is_the_step_farthest_from_one_lsb(shifts, worst):
+    assert post.carry(carry_values(shifts), 1.08)["worst_step_lsb"] == pytest.approx(worst)
+
+
+def test_carry_fails_on_a_charge_that_is_not_the_array():
+    doubled = {name: 2 * value for name, value in carry_values().items()}
+    with pytest.raises(ValueError):
+        post.carry(doubled, 1.08)
+    negated = {name: -value for name, value in carry_values().items()}
+    with pytest.raises(ValueError):
+        post.carry(negated, 1.08)
+
+
+def test_carry_main_fails_on_missing_or_garbled_log(tmp_path):
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.08", "PATH": "/usr/bin:/bin"}
+    script = str(ROOT / "scripts" / "post.py")
+    lines = [f"{name} = {value:.9g}" for name, value in carry_values().items()]
+    (tmp_path / "run.log").write_text("\n".join(line for line in lines if "c96" not in line) + "\n")
+    missing = subprocess.run([sys.executable, script, "carry"], env=env, capture_output=True, text=True)
+    assert missing.returncode != 0
+    (tmp_path / "run.log").write_text("\n".join(lines).replace("charge_c96 = 9", "charge_c96 = 9..") + "\n")
+    garbled = subprocess.run([sys.executable, script, "carry"], env=env, capture_output=True, text=True)
+    assert garbled.returncode != 0
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    good = subprocess.run([sys.executable, script, "carry"], env=env, capture_output=True, text=True)
+    assert good.returncode == 0 and "worst_step_lsb = 1" in good.stdout
+
+
+def test_carry_deck_runs_the_codes_that_the_post_reads():
+    deck_text = (ROOT / "benches" / "trim_carry.spice").read_text()
+    loops = re.findall(r"^\s*foreach code ([\d ]+)$", deck_text, re.M)
+    assert len(loops) == 1
+    assert tuple(int(code) for code in loops[0].split()) == post.TRIM_CODES
 
 
 HEADER = """* slow

@@ -1,5 +1,3 @@
-"""Figures of the eisfall-sense benches, computed from the raw values that the decks print."""
-
 import math
 import re
 import struct
@@ -290,6 +288,37 @@ def mean_offset_mg(vouts, sens_v_per_g):
 
 def rounded_mean(first, second):
     return (first + second + 1) >> 1
+
+
+# TRIM ARRAY
+CARRIES = ((63, 64), (31, 32), (95, 96))
+TRIM_TOP = 127
+
+
+def trim_lsb(charges):
+    """Mean charge step of the array from code 0 to 127."""
+    span = charges[TRIM_TOP] - charges[0]
+    if not span > 0:
+        raise ValueError("the array's charge does not rise from code 0 to 127")
+    return span / TRIM_TOP
+
+
+def carry_steps(charges):
+    """Charge step at each major carry, in the array's own mean step."""
+    needed = {0, TRIM_TOP} | {code for carry in CARRIES for code in carry}
+    missing = sorted(needed - set(charges))
+    if missing:
+        raise ValueError(f"no charge at codes {missing}")
+    lsb = trim_lsb(charges)
+    return {carry: (charges[carry[1]] - charges[carry[0]]) / lsb for carry in CARRIES}
+
+
+def worst_step(steps):
+    """The step farthest from one LSB, sign kept."""
+    steps = list(steps)
+    if not steps:
+        raise ValueError("no steps to pick from")
+    return max(steps, key=lambda step: abs(step - 1))
 
 
 # NOISE SUMMARIES
