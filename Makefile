@@ -57,16 +57,17 @@ signoff: build
 ci: test signoff
 
 # CROSSINGS
-# Every run has its own folder and one core, two at a time. The benches run without mismatch, except trim,
-# which needs a sample's seed and so runs two samples.
+# Every run has its own folder and one core, CROSSING_JOBS at a time. The benches run without mismatch, except
+# trim, which needs a sample's seed and so runs two samples.
 CROSSING_CONFIG := signoff/crossings/crossings.toml
+CROSSING_JOBS ?= 2
 CROSSING_CORNERS := slow_mim_bcs fast_low_supply fast_mim_wcs
 CROSSING_BENCHES := trim chain startup settle quick cm loop noise core_gain
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench).$(corner)))
 
 crossings: build
 	@rm -rf build/crossings
-	@$(MAKE) --no-print-directory -j2 $(addprefix build/crossings/,$(addsuffix .status,$(CROSSING_RUNS)))
+	@$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(addprefix build/crossings/,$(addsuffix .status,$(CROSSING_RUNS)))
 	@cat build/crossings/*.status
 	@! grep -q -v ' 0$$' build/crossings/*.status
 
@@ -90,8 +91,17 @@ calibration:
 PLOT_BENCHES := quick noise loop
 
 plots: build $(foreach bench,$(PLOT_BENCHES),build/plots/$(bench)/spec/values.csv)
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	PYTHONPATH=scripts $(PYTHON) scripts/plots.py build/plots doc
 
+# A failed run leaves a values.csv of one header line, so it is removed to be run again next time.
 build/plots/%/spec/values.csv:
-	signoff sim signoff/sense.toml $* --corner tt -j 1 --out build/plots/$*
+	signoff sim signoff/sense.toml $* --corner tt -j 1 --out build/plots/$* || { rm -f $@; exit 1; }
 	test -s $@
+
+# ROBUSTNESS
+# Over 200 transient decks at the corners, the crossings and 32 mismatch samples at slow, outside CI. The report
+# in build/robustness counts the decks that stop and gives each stop's instant and clock edge.
+.PHONY: robustness
+robustness: build
+	$(PYTHON) scripts/robustness.py build/robustness

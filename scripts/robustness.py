@@ -1,0 +1,134 @@
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CONFIG = "signoff/robustness/robustness.toml"
+CORNERS = "tt,slow,fast,slow_mim_bcs,fast_low_supply,fast_mim_wcs"
+SAMPLES = 32
+
+# Each run is one signoff sim call (benches, corners, mismatch samples, cores), and the three run at once.
+CAMPAIGN = {
+    "corners": (["quick", "cm", "power", "settle", "startup", "chain", "loop", "noise"], CORNERS, 0, 3),
+    "quick": (["quick"], "slow", SAMPLES, 2),
+    "trim": (["trim_carry"], "slow", SAMPLES, 3),
+}
+
+PERIOD, P1_END, P2_START, P2_END, EDGE = 6.25e-6, 3.05e-6, 3.152e-6, 6.146e-6, 2e-9
+LONG_P2 = 29.96e-6
+STOP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
+TRAN = re.compile(r"^\s*tran\s", re.M)
+
+
+def edges(bench, until):
+    """(time, name) of every clock edge's start up to a time; the settle deck's third P2 lasts long_p2."""
+    found = []
+    cycle = 0
+    while cycle * PERIOD <= until:
+        base = cycle * PERIOD
+        found += [(base + P1_END, f"P1 fall of cycle {cycle}"), (base + P2_START, f"P2 rise of cycle {cycle}")]
+        if bench == "settle" and cycle == 2:
+            found.append((base + P2_START + EDGE + LONG_P2, f"P2 fall of cycle {cycle}"))
+            break
+        found += [(base + P2_END, f"P2 fall of cycle {cycle}"), (base + PERIOD - EDGE, f"P1 rise of cycle {cycle + 1}")]
+        cycle += 1
+    return sorted(found)
+
+
+def nearest_edge(bench, time):
+    """The last clock edge that starts at or before a time, and how long before."""
+    before = [(start, name) for start, name in edges(bench, time) if start <= time + 1e-15]
+    if not before:
+        return "before the first edge"
+    start, name = before[-1]
+    return f"{1e9 * (time - start):.4g} ns after the start of the {name}"
+
+
+def deck_bench(log, root):
+    """Bench of a run folder: spec/BENCH/CORNER[/RUN]/run.log below a run's folder."""
+    parts = log.relative_to(root).parts
+    return parts[parts.index("spec") + 1]
+
+
+def survey(root):
+    """Every transient deck below root, with the instants at which it stopped."""
+    decks = []
+    for log in sorted(root.rglob("run.log")):
+        deck = log.with_name("run.sp")
+        if not deck.exists():
+            raise FileNotFoundError(f"{log} has no deck beside it")
+        if not TRAN.search(deck.read_text()):
+            continue
+        bench = deck_bench(log, root)
+        stops = [float(match) for match in STOP.findall(log.read_text())]
+        decks.append((log.parent.relative_to(root), bench, log.parent.name.endswith("_repeat"), stops))
+    return decks
+
+
+def held_repeats(root):
+    """Held decks whose .op failed and that were run again with a shunt or without nodesets."""
+    return sorted(str(log.parent.relative_to(root)) for log in root.rglob("run.log")
+                  if log.parent.name.endswith(("_shunt", "_guess")))
+
+
+def carry_offsets(root):
+    """Offsets after trim of the carry decks, from each trim sample's command log."""
+    rows = []
+    for log in sorted(root.rglob("command.log")):
+        text = log.read_text()
+        carry = re.search(r"^carry = (\S+)$", text, re.M)
+        offset = re.search(r"^offset_after_carry_mg = (\S+)$", text, re.M)
+        if carry and offset:
+            rows.append((log.parent.name, carry.group(1), float(offset.group(1))))
+    return rows
+
+
+def report(root, failures):
+    decks = survey(root)
+    first = [deck for deck in decks if not deck[2]]
+    stopped = [deck for deck in first if deck[3]]
+    repeats_stopped = [deck for deck in decks if deck[2] and deck[3]]
+    lines = [f"transient decks under their first numerics: {len(first)}",
+             f"decks that stopped: {len(stopped)}",
+             f"repeats that stopped again: {len(repeats_stopped)}",
+             f"held decks repeated after a failed .op: {len(held_repeats(root))} {' '.join(held_repeats(root))}",
+             f"signoff runs with a missed row or a failure: {' '.join(failures) or 'none'}", ""]
+    for folder, bench, _, stops in stopped + repeats_stopped:
+        for time in stops:
+            lines.append(f"{folder}: stopped at {1e6 * time:.7g} us, {nearest_edge(bench, time)}")
+    carries = carry_offsets(root)
+    if carries:
+        lines += ["", "offset after trim of the carry decks (mG):"]
+        lines += [f"{sample} {carry}: {offset:.4g}" for sample, carry, offset in carries]
+    text = "\n".join(lines) + "\n"
+    (root / "report.txt").write_text(text)
+    print(text, end="")
+    return len(first), len(stopped)
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: robustness.py OUT")
+    root = Path(argv[1])
+    root.mkdir(parents=True, exist_ok=True)
+
+    def sim(name):
+        benches, corners, samples, cores = CAMPAIGN[name]
+        command = ["signoff", "sim", CONFIG, *benches, "--corner", corners, "--samples", str(samples),
+                   "-j", str(cores), "--out", str(root / name)]
+        with open(root / f"{name}.log", "w") as out:
+            return subprocess.run(command, stdout=out, stderr=subprocess.STDOUT).returncode
+
+    # A signoff sim that misses a row at a crossing still ran its decks, so its status is listed, not judged.
+    with ThreadPoolExecutor(max_workers=len(CAMPAIGN)) as pool:
+        codes = dict(zip(CAMPAIGN, pool.map(sim, CAMPAIGN)))
+    count, stopped = report(root, [name for name, code in codes.items() if code != 0])
+    if count < 200:
+        sys.exit(f"robustness: {count} transient decks, fewer than the campaign's 200")
+    if stopped:
+        sys.exit(f"robustness: {stopped} decks stopped")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
