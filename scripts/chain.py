@@ -1,6 +1,3 @@
-"""Command bench: gain trim at 27 C and 1.2 V on the corner's process, then the sensitivity at the corner
-against the typical corner at gain code 16."""
-
 import re
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Loop margins of the drawn core from the core_loop deck's files in $SIGNOFF_DIR."""
-
 import os
 from pathlib import Path
 

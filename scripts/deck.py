@@ -1,5 +1,3 @@
-"""Command bench: a plain transient deck that may repeat once, with the figures that post.py gives it."""
-
 import sys
 from pathlib import Path
 

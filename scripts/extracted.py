@@ -1,13 +1,3 @@
-"""The drawn core's netlist for simulation, from Magic's extraction of every finger:
-extracted.py FINGERS SCHEMATIC OUT.
-
-Fingers of one device (the same model, width, length and nets) become one instance with m = the finger count
-and each finger's mean drain and source area and perimeter, which is the same circuit: the junctions add up,
-and the kit's mismatch scales with 1/sqrt(m w l) as it does for fingers averaged. Drain and source are put in
-name order first, with their areas, since the MOS is symmetric. A dummy with all four pins on one net is
-left out. Every MOS gets pre_layout=0, so the model adds no estimate of the wiring that the extraction
-already holds. The ports take the order of the schematic's .subckt line, and the subcircuit its name."""
-
 import re
 import sys
 from pathlib import Path
@@ -57,6 +47,8 @@ def join_fingers(text, name, ports):
             if len({drain, gate, source, bulk}) == 1:
                 dropped += 1
                 continue
+            # The MOS is symmetric, so drain and source are put in name order, with their areas, to join
+            # fingers that were extracted either way round.
             if source < drain:
                 drain, source = source, drain
                 values = {SWAPPED.get(key, key): value for key, value in values.items()}
@@ -72,6 +64,9 @@ def join_fingers(text, name, ports):
         while instance in names:
             instance += "_"
         names.add(instance)
+        # One instance with m fingers and the mean finger's junctions is the same circuit, and the kit's
+        # mismatch scales with 1/sqrt(m w l) as it does for averaged fingers. pre_layout=0 stops the model from
+        # adding its own wiring estimate to the extracted wiring.
         areas = " ".join(f"{key}={sum(number(finger[key]) for finger in fingers) / len(fingers):.6g}"
                          for key in ("ad", "pd", "as", "ps"))
         out.append(f"{instance} {drain} {gate} {source} {bulk} {model} {areas} w={width} l={length} "

@@ -1,5 +1,3 @@
-"""Render a GDS to a PNG with the PDK's KLayout layer colours: layout_png.py GDS PNG [WIDTH_PIXELS]."""
-
 import os
 import struct
 import sys

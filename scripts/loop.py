@@ -1,8 +1,3 @@
-"""Command bench: margins of the differential, common-mode and gain-booster loops at 0 G and at full scale.
-
-Each state runs its transient, then one held deck for each phase that it measures. Each gain booster's loop is
-broken at its output in a copy of the cells' netlist, so the cells themselves carry no bench element."""
-
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +12,7 @@ CORE_INCLUDE = ".include cells/ota_core.spice\n"
 STATES = {"z": 0, "p5": 5, "m5": -5}
 
 
+# Each booster's loop is broken in a copy of the cells' netlist, so the cells themselves carry no bench element.
 def broken_cells(text):
     for side, net in BOOSTERS.items():
         text = netlist.break_net(text, net, f"booster_drive_{side}", f"booster_load_{side}")

@@ -1,6 +1,3 @@
-"""Command bench: block runs at the corner set the real-number model's parameters, then the model's sensitivity
-is compared with the whole circuit's at the same corner and gain code."""
-
 import math
 import re
 import subprocess

@@ -1,9 +1,3 @@
-"""Command bench: output noise from .noise in the P1 and P2 configurations, with the loops held at DC.
-
-The transient settles the circuit at the corner's gain code, then one held deck for each phase runs .op and
-.noise from that state. The figures are the noise density at the slope of 0 G, with aliasing folded in, and
-the largest device contributions."""
-
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

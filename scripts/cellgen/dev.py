@@ -1,37 +1,43 @@
-"""Helpers to print MOS and MIM lines with junction geometry."""
-
 import os
 from pathlib import Path
-Z1, Z2 = 0.34, 0.38
 
-def fmt(x):
-    s = f"{x:.4f}".rstrip("0").rstrip(".")
-    return s
+END_DIFFUSION = 0.34        # um, source or drain at the end of a row of fingers
+INNER_DIFFUSION = 0.38      # um, shared by two fingers
 
-def mos(name, kind, d, g, s, b, w, l=0.13, ng=1, note=""):
-    wf = w / ng
-    if ng == 1:
-        a = wf * Z1; p = 2 * (wf + Z1)
-        as_, ad, ps, pd = a, a, p, p
-    elif ng % 2 == 0:
-        as_ = wf * (2 * Z1 + (ng - 2) / 2 * Z2)
-        ad = wf * Z2 / 2 * ng
-        ps = 2 * (wf * (2 + (ng - 2) / 2) + 2 * Z1 + (ng - 2) / 2 * Z2)
-        pd = (wf + Z2) * ng
+
+def number(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def mos(name, kind, drain, gate, source, bulk, width, length=0.13, fingers=1, note=""):
+    finger_width = width / fingers
+    if fingers == 1:
+        area = finger_width * END_DIFFUSION
+        perimeter = 2 * (finger_width + END_DIFFUSION)
+        source_area, drain_area, source_perimeter, drain_perimeter = area, area, perimeter, perimeter
+    elif fingers % 2 == 0:
+        source_area = finger_width * (2 * END_DIFFUSION + (fingers - 2) / 2 * INNER_DIFFUSION)
+        drain_area = finger_width * INNER_DIFFUSION / 2 * fingers
+        source_perimeter = 2 * (finger_width * (2 + (fingers - 2) / 2) + 2 * END_DIFFUSION
+                                + (fingers - 2) / 2 * INNER_DIFFUSION)
+        drain_perimeter = (finger_width + INNER_DIFFUSION) * fingers
     else:
-        a = wf * (Z1 + (ng - 1) / 2 * Z2)
-        p = 2 * (wf * ((ng - 1) / 2 + 1) + Z1 + (ng - 1) / 2 * Z2)
-        as_, ad, ps, pd = a, a, p, p
+        area = finger_width * (END_DIFFUSION + (fingers - 1) / 2 * INNER_DIFFUSION)
+        perimeter = 2 * (finger_width * ((fingers - 1) / 2 + 1) + END_DIFFUSION + (fingers - 1) / 2 * INNER_DIFFUSION)
+        source_area, drain_area, source_perimeter, drain_perimeter = area, area, perimeter, perimeter
+
     model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
-    line = (f"{name} {d} {g} {s} {b} {model} w={fmt(w)}u l={fmt(l)}u ng={ng} "
-            f"as={fmt(as_)}p ad={fmt(ad)}p ps={fmt(ps)}u pd={fmt(pd)}u")
+    line = (f"{name} {drain} {gate} {source} {bulk} {model} w={number(width)}u l={number(length)}u ng={fingers} "
+            f"as={number(source_area)}p ad={number(drain_area)}p "
+            f"ps={number(source_perimeter)}u pd={number(drain_perimeter)}u")
     if note:
         line += f" ; {note}"
     return line
 
-def inv(tag, a, y, wn, wp, l=0.13, ngn=1, ngp=1, note=""):
-    return [mos(f"XMN{tag}", "n", y, a, "vss", "vss", wn, l, ngn, note),
-            mos(f"XMP{tag}", "p", y, a, "vdd", "vdd", wp, l, ngp)]
+
+def inverter(tag, input_net, output_net, n_width, p_width, length=0.13, n_fingers=1, p_fingers=1, note=""):
+    return [mos(f"XMN{tag}", "n", output_net, input_net, "vss", "vss", n_width, length, n_fingers, note),
+            mos(f"XMP{tag}", "p", output_net, input_net, "vdd", "vdd", p_width, length, p_fingers)]
 
 
 def write(script, text):

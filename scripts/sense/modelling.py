@@ -1,5 +1,3 @@
-"""Parameters of the real-number model from the cells' netlist and block runs, and the figures of its sweep."""
-
 import math
 import re
 

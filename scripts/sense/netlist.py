@@ -1,5 +1,3 @@
-"""Bench copies of the cells' netlist with a loop broken at one net."""
-
 import re
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
