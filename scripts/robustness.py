@@ -12,7 +12,7 @@ SAMPLES = 32
 CAMPAIGN = {
     "corners": (["quick", "cm", "power", "settle", "startup", "chain", "loop", "noise"], CORNERS, 0, 3),
     "quick": (["quick"], "slow", SAMPLES, 2),
-    "trim": (["trim_carry"], "slow", SAMPLES, 3),
+    "trim": (["trim_carry"], "slow", SAMPLES, 4),
 }
 
 PERIOD, P1_END, P2_START, P2_END, EDGE = 6.25e-6, 3.05e-6, 3.152e-6, 6.146e-6, 2e-9

@@ -33,14 +33,20 @@ def longest_deck(include):
     return max(stops)
 
 
-def ordinary_edges(times, cycles, segments):
-    """Corner times of the ordinary clock edges, each edge in segments."""
+def ordinary_edges(times, cycles, segments, decision_ns=0):
+    """Corner times of the ordinary clock edges, each edge in segments, and of the decision window after P2."""
     period, edge = times["period"], times["edge"]
-    starts = []
+    starts, falls = [], []
     for cycle in range(cycles):
         base = cycle * period
         starts += [base + times["p1_end"], base + period - edge, base + times["p2_start"], base + times["p2_end"]]
-    return [start + step * edge / segments for start in starts for step in range(segments + 1)]
+        falls.append(base + times["p2_end"])
+    corners = [start + step * edge / segments for start in starts for step in range(segments + 1)]
+    return corners + decision_window(falls, edge, decision_ns)
+
+
+def decision_window(falls, edge, decision_ns):
+    return [fall + edge + nanosecond * 1e-9 for fall in falls for nanosecond in range(1, decision_ns + 1)]
 
 
 def time_points(include, stop, tmp_path):
@@ -62,8 +68,8 @@ def test_every_ordinary_corner_is_a_time_point(tmp_path):
     _, times = timing()
     assert stop <= clocks.CYCLES * times["period"]
     points = time_points(ROOT / "benches" / "clocks.spice", stop, tmp_path)
-    corners = ordinary_edges(times, clocks.CYCLES, clocks.SEGMENTS)
-    assert len([corner for corner in corners if corner <= stop]) > 800
+    corners = ordinary_edges(times, clocks.CYCLES, clocks.SEGMENTS, clocks.DECISION_NS)
+    assert len([corner for corner in corners if corner <= stop]) > 1800
     assert missing(points, corners, stop) == []
 
 
@@ -71,9 +77,11 @@ def test_every_corner_of_the_long_p2_is_a_time_point(tmp_path):
     stop = longest_deck("clocks_long_p2.spice")
     _, times = timing()
     long_p2, edge = 29.96e-6, times["edge"]
-    corners = [corner for corner in ordinary_edges(times, 3, clocks.SEGMENTS) if corner < 2 * times["period"] + times["p2_end"]]
-    corners += [2 * times["period"] + times["p2_start"] + edge + long_p2 + step * edge / clocks.SEGMENTS
-                for step in range(clocks.SEGMENTS + 1)]
+    third_fall = 2 * times["period"] + times["p2_start"] + edge + long_p2
+    corners = [corner for corner in ordinary_edges(times, 3, clocks.SEGMENTS, clocks.DECISION_NS)
+               if corner < 2 * times["period"] + times["p2_end"]]
+    corners += [third_fall + step * edge / clocks.SEGMENTS for step in range(clocks.SEGMENTS + 1)]
+    corners += decision_window([third_fall], edge, clocks.DECISION_NS)
     points = time_points(ROOT / "benches" / "clocks_long_p2.spice", stop, tmp_path)
     assert missing(points, corners, stop) == []
 
