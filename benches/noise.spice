@@ -6,6 +6,7 @@ eisfall-sense noise: the transient that the held .noise runs start from
 .include cells/ota_core.spice
 .include benches/open_top.spice
 .param accel=0 imbalance=0 trim=64 swap=0
+.param cmctl_start=0.2165
 .include benches/gain_code.spice
 .options method=gear reltol=1e-4 nodedamping=1
 

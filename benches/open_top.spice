@@ -52,7 +52,7 @@ vlevel_cm level_cm hold_cm dc 0
 lhold_cm level_cm cmctl 1k
 
 * START IN P1
-.param cmctl_start={0.2165 - 0.704*(vdd - 1.2)}
+* The deck sets cmctl_start, which the command bench replaces by the CMFB's DC law under the deck's header.
 .ic v(sump)={vcm_nominal} v(sumn)={vcm_nominal} v(gp)={vcm_nominal} v(gn)={vcm_nominal} v(cmctl)={cmctl_start}
 * The StrongARM evaluates through P1, and an operating point with balanced inputs leaves its latch at the
 * metastable point, from which it resolved at a random instant inside one long step and stopped runs. It starts

@@ -11,6 +11,23 @@ SHARES = re.compile(r"^foreach share .*$", re.M)
 SEARCH_LIMIT = 6        # codes measured before the search counts as lost
 
 
+def cmctl_level(header, netlist, directory, name):
+    """cmctl at the CMFB's DC law with the core at zero output under the header."""
+    core, count = SHARES.subn("foreach share 0", Path("benches/core_gain.spice").read_text())
+    if count != 1:
+        raise ValueError("core gain deck has no single sweep line")
+    log = runs.run(runs.compose(core, header, netlist), directory, name)
+    return measure.read_values(log, ["cmctl_z"])["cmctl_z"]
+
+
+def with_start(body, level):
+    """A deck with its placeholder cmctl start replaced by a level."""
+    body, count = START_LINE.subn(f".param cmctl_start={level:.6g}", body)
+    if count != 1:
+        raise ValueError("deck has no single cmctl start line to set")
+    return body
+
+
 class Secant:
     """The +-5 G secant of the whole circuit at a header, supply and gain code; a deck already run is not rerun."""
 
@@ -20,24 +37,16 @@ class Secant:
         self.body = Path("benches/secant.spice").read_text()
         if len(CODE_LINE.findall(self.body)) != 1 or len(START_LINE.findall(self.body)) != 1:
             raise ValueError("secant deck has no single gain or cmctl start line to set")
-        core = Path("benches/core_gain.spice").read_text()
-        self.core, count = SHARES.subn("foreach share 0", core)
-        if count != 1:
-            raise ValueError("core gain deck has no single sweep line")
         self.levels = {}
         self.done = {}
 
     def start_level(self, header):
-        """cmctl at the CMFB's DC law with the core at zero output under the header."""
         if header not in self.levels:
-            deck = runs.compose(self.core, header, self.netlist)
-            log = runs.run(deck, self.directory, f"level_{len(self.levels) + 1}")
-            self.levels[header] = measure.read_values(log, ["cmctl_z"])["cmctl_z"]
+            self.levels[header] = cmctl_level(header, self.netlist, self.directory, f"level_{len(self.levels) + 1}")
         return self.levels[header]
 
     def sensitivity(self, header, vdd, code, name):
-        body = CODE_LINE.sub(f".param gain={code}", self.body)
-        body = START_LINE.sub(f".param cmctl_start={self.start_level(header):.6g}", body)
+        body = with_start(CODE_LINE.sub(f".param gain={code}", self.body), self.start_level(header))
         deck = runs.compose(body, header, self.netlist)
         if deck not in self.done:
             log = runs.run_with_repeat(deck, self.directory, name)

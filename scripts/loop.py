@@ -3,6 +3,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import chain
 import post
 from sense import held, measure, netlist, runs
 
@@ -53,6 +54,7 @@ def main():
     copy = directory / "cells_loop.spice"
     copy.write_text(broken_cells(text))
     template = own_core(Path("benches/loop.spice").read_text(), text)
+    template = chain.with_start(template, chain.cmctl_level(header, cells, directory, "cmctl_level"))
     static = Path("benches/loop_static.spice").read_text()
 
     # the three states run at once, each in its own folders and ngspice processes

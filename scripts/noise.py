@@ -2,6 +2,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import chain
 import post
 from sense import held, measure, runs
 
@@ -9,10 +10,10 @@ PHASES = ("p1", "p2")
 PRINTED = {"p1": ["cm_op_p1", "g_op_p1", "p1_rms_at_g"], "p2": ["cm_op_p2", "g_op_p2", "p2_rms_out", "beta_p2"]}
 
 
-def amplifier_noise(header, cells, directory):
-    """Values of the held .noise runs and the transient, as the noise figures need them; the noise summaries
-    are written beside them, in directory."""
-    transient = runs.compose(Path("benches/noise.spice").read_text(), header, cells)
+def amplifier_noise(header, cells, directory, level):
+    """Values of the held .noise runs and the transient started with cmctl at level, as the noise figures need
+    them; the noise summaries are written beside them, in directory."""
+    transient = runs.compose(chain.with_start(Path("benches/noise.spice").read_text(), level), header, cells)
     static = Path("benches/noise_static.spice").read_text()
     log, states = held.settled_states(transient, directory, "noise_settle", PHASES)
     values = measure.read_values(log, ["corner_code", "corner_mim"])
@@ -31,7 +32,7 @@ def amplifier_noise(header, cells, directory):
 
 def main():
     directory, header, cells, vdd = runs.command_settings()
-    values = amplifier_noise(header, cells, directory)
+    values = amplifier_noise(header, cells, directory, chain.cmctl_level(header, cells, directory, "cmctl_level"))
     for name, value in post.noise(values, vdd, directory).items():
         print(f"{name} = {value:.6g}")
     print(f"repeated_decks = {len(runs.repeated)}")

@@ -2,10 +2,12 @@ import argparse
 import math
 import os
 import random
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import chain
 import noise
 from sense import measure, runs
 
@@ -19,6 +21,8 @@ PERIOD = 6.25e-6
 EDGE = 2e-9
 IMBALANCE_LINE = ".param accel=0 imbalance=100f"
 NOISE_LINE = "vnoise sp_sensor sp dc 0"
+START_INCLUDE = ".include benches/start.spice"
+START_PARAM = re.compile(r"^\.param cmctl_start=.*$", re.M)
 
 # Imbalances that put the searches' balance half a code past a carry, in units at the corner's MIM ratio
 CARRIES = {"63/64": 63.5, "31/32": 31.5, "95/96": 95.5}
@@ -59,10 +63,21 @@ def noise_source(seed, level, label):
     return f"{NOISE_LINE} pwl({' '.join(corners)})"
 
 
-def noise_sigma(header, netlist, directory):
+def start_lines(level):
+    """The deck's start include with cmctl at a given level in place of the plain decks' line through the corners.
+
+    Cycle 0 reads the offset before trim, so cmctl must start where it settles: the line is 0.17 V off at
+    ff, 85 C, 1.08 V, and cycle 0 read 10 mV there against 40 mV in cycle 1 at the same code."""
+    text, count = START_PARAM.subn(f".param cmctl_start={level:.6g}", Path("benches/start.spice").read_text())
+    if count != 1:
+        raise ValueError("start include has no single cmctl start line")
+    return text
+
+
+def noise_sigma(header, netlist, directory, cmctl):
     """Per-decision noise at the output (the amplifier's sample noise and the track-and-hold's, in power), and
     the corner's MIM ratio as the amplifier's deck computed it."""
-    values = noise.amplifier_noise(header, netlist, directory / "noise_amplifier")
+    values = noise.amplifier_noise(header, netlist, directory / "noise_amplifier", cmctl)
     amplifier_v = measure.sample_noise_v(values["p1_rms_at_g"], values["beta_p2"], values["p2_rms_out"])
     comparator = runs.compose(Path("benches/comparator_noise.spice").read_text(), header, netlist)
     comparator_v = measure.read_values(runs.run(comparator, directory, "noise_comparator"), ["comparator_rms"])["comparator_rms"]
@@ -78,11 +93,13 @@ def main(argv):
     directory, header, netlist, vdd = runs.command_settings()
     seed = int(os.environ["SIGNOFF_SEED"])
     template = Path("benches/trim.spice").read_text().replace("$ROOT", str(Path.cwd()))
-    for line in (IMBALANCE_LINE, NOISE_LINE):
+    for line in (IMBALANCE_LINE, NOISE_LINE, START_INCLUDE):
         if template.count(line + "\n") != 1:
             raise ValueError(f"trim deck has no single line '{line}' to set")
+    cmctl = chain.cmctl_level(header, netlist, directory, "cmctl_level")
+    template = template.replace(START_INCLUDE + "\n", start_lines(cmctl))
 
-    sigma, mim = noise_sigma(header, netlist, directory)
+    sigma, mim = noise_sigma(header, netlist, directory, cmctl)
     names = [f"{kind}_c{cycle}" for kind in ("vout", "code", "swap") for cycle in range(CYCLES)]
     names += ["corner_code", "corner_mim"]
 
