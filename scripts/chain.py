@@ -49,7 +49,7 @@ class Secant:
         body = with_start(CODE_LINE.sub(f".param gain={code}", self.body), self.start_level(header))
         deck = runs.compose(body, header, self.netlist)
         if deck not in self.done:
-            log = runs.run_with_repeat(deck, self.directory, name)
+            log = runs.run(deck, self.directory, name)
             values = measure.read_values(log, ["vout_m5", "vout_p5"])
             self.done[deck] = measure.sensitivity(values["vout_m5"], values["vout_p5"], vdd)
         return self.done[deck]

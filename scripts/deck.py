@@ -11,9 +11,8 @@ def main(argv):
     bench = argv[1]
     directory, header, netlist, vdd = runs.command_settings()
     deck = runs.compose(Path(f"benches/{bench}.spice").read_text(), header, netlist)
-    runs.run_with_repeat(deck, directory, bench)
-    log = directory / (f"{bench}_repeat" if bench in runs.repeated else bench) / "run.log"
-    for name, value in post.figures(bench, log, vdd).items():
+    runs.run(deck, directory, bench)
+    for name, value in post.figures(bench, directory / bench / "run.log", vdd).items():
         print(f"{name} = {value:.6g}")
     print(f"repeated_decks = {len(runs.repeated)}")
 

@@ -32,7 +32,7 @@ def p2_step(header, netlist, directory, code, cmctl):
     body, starts = START_LINE.subn(f".param cmctl_start={cmctl:.6g}", body)
     if codes != 1 or starts != 1:
         raise ValueError("p2_step deck has no single gain or cmctl start line to set")
-    log = runs.run_with_repeat(runs.compose(body, header, netlist), directory, "p2_step")
+    log = runs.run(runs.compose(body, header, netlist), directory, "p2_step")
     names = [f"{kind}_{label}" for label in ("z", "p5")
              for kind in ["vreset", "vreleased", "vend", "vfinal"] + [f"vtail{k + 1}" for k in range(len(TAIL_US))]]
     return measure.read_values(log, names)

@@ -60,9 +60,8 @@ def survey(root):
             raise FileNotFoundError(f"{log} has no deck beside it")
         if not TRAN.search(deck.read_text()):
             continue
-        bench = deck_bench(log, root)
         stops = [float(match) for match in STOP.findall(log.read_text())]
-        decks.append((log.parent.relative_to(root), bench, log.parent.name.endswith("_repeat"), stops))
+        decks.append((log.parent.relative_to(root), deck_bench(log, root), stops))
     return decks
 
 
@@ -86,15 +85,12 @@ def carry_offsets(root):
 
 def report(root, failures):
     decks = survey(root)
-    first = [deck for deck in decks if not deck[2]]
-    stopped = [deck for deck in first if deck[3]]
-    repeats_stopped = [deck for deck in decks if deck[2] and deck[3]]
-    lines = [f"transient decks under their first numerics: {len(first)}",
+    stopped = [deck for deck in decks if deck[2]]
+    lines = [f"transient decks: {len(decks)}",
              f"decks that stopped: {len(stopped)}",
-             f"repeats that stopped again: {len(repeats_stopped)}",
              f"held decks repeated after a failed .op: {len(held_repeats(root))} {' '.join(held_repeats(root))}",
              f"signoff runs with a missed row or a failure: {' '.join(failures) or 'none'}", ""]
-    for folder, bench, _, stops in stopped + repeats_stopped:
+    for folder, bench, stops in stopped:
         for time in stops:
             lines.append(f"{folder}: stopped at {1e6 * time:.7g} us, {nearest_edge(bench, time)}")
     carries = carry_offsets(root)
@@ -104,7 +100,7 @@ def report(root, failures):
     text = "\n".join(lines) + "\n"
     (root / "report.txt").write_text(text)
     print(text, end="")
-    return len(first), len(stopped)
+    return len(decks), len(stopped)
 
 
 def main(argv):

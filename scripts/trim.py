@@ -106,7 +106,7 @@ def main(argv):
     def trim_run(label, imbalance, level):
         body = template.replace(IMBALANCE_LINE + "\n", f".param accel=0 imbalance={imbalance:.6g}\n")
         body = body.replace(NOISE_LINE + "\n", noise_source(seed, level, label) + "\n")
-        return measure.read_values(runs.run_with_repeat(runs.compose(body, header, netlist), directory, f"trim_{label}"), names)
+        return measure.read_values(runs.run(runs.compose(body, header, netlist), directory, f"trim_{label}"), names)
 
     # the stator level that gives sigma at the output, set from the nominal C_A; the sample's own C_A follows
     level = sigma * measure.feedback_cap(16) / (math.sqrt(2) * measure.plate_caps(0.0)[0])

@@ -324,16 +324,26 @@ def test_trim_carries_follow_the_seed():
     assert trim.CARRIES["63/64"] == 63.5 and trim.CARRIES["31/32"] == 31.5 and trim.CARRIES["95/96"] == 95.5
 
 
-def test_repeat_needs_its_tran_line():
-    assert runs.TRAN.search("t\n.control\n  tran 50n 18.75u\n.endc\n")
-    with pytest.raises(ValueError):
-        runs.run_with_repeat("t\n.control\ntran 20n 1u\n.endc\n", Path("/nonexistent"), "x")
-
-
-def test_repeat_deck_moves_to_trapezoidal_with_a_tight_charge_tolerance_only():
-    deck = "t\n.options method=gear reltol=1e-4\n.control\n  tran 50n 18.75u\n.endc\n"
-    assert runs.repeat_deck(deck) == ("t\n.options method=gear reltol=1e-4\n.options method=trap chgtol=1e-16\n"
-                                      ".control\n  tran 50n 18.75u\n.endc\n")
+def test_trim_noise_changes_only_in_the_gaps_of_decision_cycles():
+    line = trim.noise_source(5, 1e-5, "pos")
+    assert line.startswith(trim.NOISE_LINE + " pwl(0 0 ")
+    numbers = [float(value) for value in line[line.index("pwl(") + 4:-1].split()]
+    times, levels = numbers[0::2], numbers[1::2]
+    assert times == sorted(times)
+    period = trim.PERIOD
+    # every corner lies in a non-overlap gap: 3.052 to 3.152 us or 6.148 to 6.248 us into the cycle
+    for time in times[1:]:
+        phase = time % period
+        assert 3.052e-6 < phase < 3.152e-6 or 6.148e-6 < phase < 6.248e-6
+    # the level after each 2 ns ramp
+    nonzero = [time for time, level in zip(times[2::2], levels[2::2]) if level != 0]
+    cycles = {int((time + 60e-9) // period) for time in nonzero}
+    assert cycles == set(trim.DECISIONS)
+    assert abs(levels[-1]) == 0 and max(abs(level) for level in levels) < 6e-5
+    assert trim.noise_source(5, 1e-5, "pos") == line
+    assert trim.noise_source(5, 1e-5, "neg") != line
+    assert trim.noise_source(6, 1e-5, "pos") != line
+    assert trim.noise_source(5, 2e-5, "pos").count(" ") == line.count(" ")
 
 
 def noise_raw(entries):

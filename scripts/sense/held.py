@@ -10,7 +10,7 @@ LEVELS = ("level_gp", "level_gn", "level_sp", "level_sn", "level_cm")
 SOLVER = ".options sparse nodedamping=0\n"
 
 # Some held .op runs still end in a solution that is not a number, and which set of numerics gets through
-# changes by chance, as with the stopped transients (see the design notes). Such a deck is repeated under two
+# changes by chance (see the design notes). Such a deck is repeated under two
 # other sets in turn: a 100 Gohm shunt from every node, which sets the nodes that only capacitors and open
 # switches touch and lies far below every conductance of the loops, and then no nodesets at all.
 REPEATS = (("shunt", lambda deck: deck.replace(SOLVER, ".options sparse rshunt=1e11\n", 1)),
@@ -67,10 +67,9 @@ def run_held(deck, directory, name):
 
 
 def settled_states(transient, directory, name, phases):
-    """Run the transient in its folder, repeated once if it stops; the log and every node's level at the end
-    of each phase."""
-    log, folder = runs.run_with_repeat_in(transient, directory, name)
-    raw = folder / "settled.raw"
+    """Run the transient in its folder; the log and every node's level at the end of each phase."""
+    log = runs.run(transient, directory, name)
+    raw = directory / name / "settled.raw"
     names, rows = measure.read_binary_raw(raw.read_bytes())
     raw.unlink()
     return log, {phase: measure.state_at(names, rows, PHASE_ENDS[phase]) for phase in phases}

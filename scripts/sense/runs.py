@@ -77,35 +77,6 @@ def run(deck_text, directory, name):
     return text
 
 
-# ngspice stops some transients with "timestep too small". The kit's PSP model has no voltage limiting, and a
-# step that fails is retried from the failed Newton iterate, since the OSDI devices read the last iterate rather
-# than a prediction, so one iterate that swings volts past the rails can end the run (see the design notes). A
-# run that stops is repeated once under trapezoidal integration with chgtol cut from 1e-14 to 1e-16 C, and each
-# bench prints how many of its runs needed that.
-REPEAT_OPTIONS = ".options method=trap chgtol=1e-16\n"
-TRAN = re.compile(r"^(\s*tran) 50n ", re.M)
-CONTROL = re.compile(r"^\.control\s*$", re.M)
+# Held decks whose .op fails are repeated under other numerics (sense.held), and each bench prints how many of its
+# decks needed that. A transient that stops with "timestep too small" fails its bench (see the design notes).
 repeated = []
-
-
-def repeat_deck(deck_text):
-    """The deck under the repeat's numerics."""
-    return CONTROL.sub(lambda match: REPEAT_OPTIONS + match.group(0), deck_text, count=1)
-
-
-def run_with_repeat(deck_text, directory, name):
-    """run(), and once more under the repeat's numerics if the first run stops; the log of the one that finishes."""
-    return run_with_repeat_in(deck_text, directory, name)[0]
-
-
-def run_with_repeat_in(deck_text, directory, name):
-    """run_with_repeat(), and the folder of the run that finished."""
-    if not TRAN.search(deck_text) or not CONTROL.search(deck_text):
-        raise ValueError(f"{name}: deck lacks the tran line with the 50 ns step limit or the control section "
-                         "that a repeat changes")
-    try:
-        return run(deck_text, directory, name), directory / name
-    except RuntimeError as error:
-        print(f"{name}: stopped, repeated under trapezoidal integration with chgtol=1e-16 ({error})")
-        repeated.append(name)
-        return run(repeat_deck(deck_text), directory, f"{name}_repeat"), directory / f"{name}_repeat"
