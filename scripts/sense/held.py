@@ -5,15 +5,16 @@ SWITCHES = {"p1": (1, 0), "p2": (0, 1)}             # vp1, vp2 in the static pha
 LEVELS = ("level_gp", "level_gn", "level_sp", "level_sn", "level_cm")
 
 # With nodesets, .op on the KLU solver stopped with "out of memory" at once, and ngspice's .noise does not run
-# on KLU, so the held decks take Sparse. They run without node damping, which would cut the .op's Newton steps:
-# with it, the model bench's DC sweep of the core read 0.6 dB apart at 110 % of full scale.
-SOLVER = ".options sparse nodedamping=0\n"
+# on KLU, so the held decks take Sparse. Node damping cuts a Newton iterate that moves a node by more than
+# 10 V, which the kit's MOS model does not limit: without it the +5 G P2 .op of the loop bench at fast failed
+# from its nodesets, and with it the other held decks there reached the same operating point to every digit.
+SOLVER = ".options sparse nodedamping=1\n"
 
 # Some held .op runs still end in a solution that is not a number, and which set of numerics gets through
 # changes by chance (see the design notes). Such a deck is repeated under two
 # other sets in turn: a 100 Gohm shunt from every node, which sets the nodes that only capacitors and open
 # switches touch and lies far below every conductance of the loops, and then no nodesets at all.
-REPEATS = (("shunt", lambda deck: deck.replace(SOLVER, ".options sparse rshunt=1e11\n", 1)),
+REPEATS = (("shunt", lambda deck: deck.replace(SOLVER, ".options sparse nodedamping=1 rshunt=1e11\n", 1)),
            ("guess", lambda deck: "".join(line for line in deck.splitlines(keepends=True)
                                           if not line.startswith(".nodeset "))))
 
