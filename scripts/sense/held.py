@@ -11,9 +11,9 @@ LEVELS = ("level_gp", "level_gn", "level_sp", "level_sn", "level_cm")
 SOLVER = ".options sparse nodedamping=1\n"
 
 # Some held .op runs still end in a solution that is not a number, and which set of numerics gets through
-# changes by chance (see the design notes). Such a deck is repeated under two
-# other sets in turn: a 100 Gohm shunt from every node, which sets the nodes that only capacitors and open
-# switches touch and lies far below every conductance of the loops, and then no nodesets at all.
+# changes by chance (see the design notes). Such a deck is repeated under two other sets in turn: a 100 Gohm
+# shunt from every node, which sets the nodes that only capacitors and open switches touch and lies far below
+# every conductance of the loops, and then no nodesets at all.
 REPEATS = (("shunt", lambda deck: deck.replace(SOLVER, ".options sparse nodedamping=1 rshunt=1e11\n", 1)),
            ("guess", lambda deck: "".join(line for line in deck.splitlines(keepends=True)
                                           if not line.startswith(".nodeset "))))

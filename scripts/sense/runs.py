@@ -77,6 +77,6 @@ def run(deck_text, directory, name):
     return text
 
 
-# Held decks whose .op fails are repeated under other numerics (sense.held), and each bench prints how many of its
-# decks needed that. A transient that stops with "timestep too small" fails its bench (see the design notes).
+# Held decks whose .op fails are repeated under other numerics (sense.held), and each bench prints how many
+# of its decks needed that. A transient that stops with "timestep too small" fails its bench (design notes).
 repeated = []
