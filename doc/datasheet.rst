@@ -30,15 +30,14 @@ The runs are:
 
    * - Label
      - Run
-   * - CI dfa5b6f
-     - the whole run of the CI script in a fresh clone of commit dfa5b6f, ngspice 45, exit 0 in 1761 s
-   * - sim ebaa7b7
-     - ``signoff sim signoff/sense.toml BENCH --corner tt`` on commit ebaa7b7, for the quick, noise and
-       loop benches, which also feed the plots
-   * - core 334fc59
-     - ``signoff run signoff/ota_core.toml`` on commit 334fc59, SIGNOFF PASS
-   * - notes 10ee15b, notes 43c3bfe
-     - ``signoff sim`` runs on those commits, recorded in the design notes
+   * - CI 3a1e4e0
+     - the whole run of the CI script in a fresh clone of commit 3a1e4e0, ngspice 45, exit 0 in 1178 s, both
+       configurations SIGNOFF PASS
+   * - plots 3a1e4e0
+     - ``make plots`` in that clone: the quick, noise and loop benches at tt, and copies of the quick, trim
+       and noise decks that the plots need
+   * - notes 10ee15b
+     - ``signoff sim`` runs on that commit, recorded in the design notes
 
 Pins
 ----
@@ -136,54 +135,54 @@ named corner alone.
      - slow
      - fast
      - Source and run
-   * - transfer error against Vdd·(C1 − C2)/C_A, worst of −5, 0 and +5 G
+   * - transfer error against Vdd·(C1 − C2)/C_A, worst of −5, 0 and +5 G, at the corner's gain code
      - ±3 % FS
      - −0.82 %
-     -
-     -
-     - extracted core, CI dfa5b6f and sim ebaa7b7
-   * - sensitivity at gain code 16, ±5 G secant
+     - −2.01 % (measured, not judged)
+     - −3.70 % (measured, not judged)
+     - extracted core, CI 3a1e4e0
+   * - sensitivity at the corner's gain code (16, 8, 25), ±5 G secant
      -
      - 52.91 mV/V/G
-     -
-     -
-     - extracted core, sim ebaa7b7
+     - 53.19 mV/V/G
+     - 52.77 mV/V/G
+     - extracted core, CI 3a1e4e0
    * - sensitivity after the gain trim, against tt
      - ±3 %
      - 0
      - +0.51 %
      - −0.29 %
-     - extracted core, CI dfa5b6f
+     - extracted core, CI 3a1e4e0
    * - settling error at the end of P2, full scale
      - ≤ 0.1 %
      - 0.010 %
      - 0.009 %
      - 0.027 %
-     - extracted core, CI dfa5b6f
+     - extracted core, CI 3a1e4e0
    * - phase margin, worst of P1, P2 at 0 G and P2 at ±5 G
      - ≥ 55°
      - 88.7°
      - 90.2°
      - 88.3°
-     - extracted core, CI dfa5b6f
+     - extracted core, CI 3a1e4e0
    * - common-mode loop phase margin
      - ≥ 55°
      - 85.9°
      - 84.0°
      - 85.9°
-     - extracted core, CI dfa5b6f
+     - extracted core, CI 3a1e4e0
    * - gain booster loop margin
      - ≥ 55°
      - 77.7°
      - 76.7°
      - 78.1°
-     - extracted core, CI dfa5b6f
+     - extracted core, CI 3a1e4e0
    * - unity-gain frequency of the differential loop, P1 and P2 at 0 G
      -
      - 3.01, 2.56 MHz
      -
      -
-     - extracted core, sim ebaa7b7
+     - extracted core, plots 3a1e4e0
    * - OTA open-loop DC gain at zero and full-scale output
      -
      - 71.7, 71.3 dB
@@ -195,55 +194,61 @@ named corner alone.
      - 4.1 mV
      - 3.1 mV
      - 6.2 mV
-     - extracted core, CI dfa5b6f
+     - extracted core, CI 3a1e4e0
    * - start-up from a supply ramp
      - ≤ 20 cycles
      - 8
      - 9
      - 7
-     - extracted core, CI dfa5b6f
+     - extracted core, CI 3a1e4e0
    * - noise, estimate from .noise folded to fs/2 (stretch limit 15)
      - ≤ 25 uG/rtHz
      - 20.3
      - 20.9
      - 20.7
-     - extracted core, CI dfa5b6f
+     - extracted core, CI 3a1e4e0
    * - supply power
      - ≤ 150 uW
      - 71.5 uW
-     -
-     -
-     - extracted core, CI dfa5b6f
+     - 62.2 uW (measured, not judged)
+     - 87.7 uW (measured, not judged)
+     - extracted core, CI 3a1e4e0
    * - comparator kick, VOUT ±50 ns about the decision
      - ≤ 0.1 LSB
      - 0.027 LSB
-     -
-     -
-     - extracted core, CI dfa5b6f and sim ebaa7b7
+     - 0.015 LSB (measured, not judged)
+     - 0.042 LSB (measured, not judged)
+     - extracted core, CI 3a1e4e0
    * - offset before trim, 16 Monte Carlo samples, worst
      - ≤ 1270 mG
      -
      - 852 mG
      -
-     - extracted core, CI dfa5b6f
-   * - offset after trim at +100, −100 fF and one carry, 16 samples, worst
+     - extracted core, CI 3a1e4e0
+   * - offset after trim at +100 and −100 fF, 16 samples, worst
      - ≤ 40 mG
      -
-     - 20.6 mG
+     - 24.7 mG
      -
-     - extracted core, CI dfa5b6f
+     - extracted core, CI 3a1e4e0
    * - trim searches converged
      - every sample
      -
      - 16 of 16
      -
-     - extracted core, CI dfa5b6f
+     - extracted core, CI 3a1e4e0
+   * - trim array step at the 63/64, 31/32 and 95/96 carries, 16 samples (project's own limit)
+     - 1 ± 0.5 LSB
+     -
+     - 0.84 to 1.10 LSB
+     -
+     - schematic array, CI 3a1e4e0
 
 The noise estimate is a .noise estimate of a clocked circuit, since ngspice has no periodic noise analysis.
 It misses the stretch limit of 15 uG/rtHz at every corner. The sensor's Brownian noise (about 17 uG/rtHz) is
 not included.
 
-The model bench compares the real-number model with the transistors at each corner (CI dfa5b6f, extracted
+The model bench compares the real-number model with the transistors at each corner (CI 3a1e4e0, extracted
 core against the model with parameters from block runs at that corner):
 
 .. list-table::
@@ -275,14 +280,11 @@ core against the model with parameters from block runs at that corner):
      - 0.209 %
      - 0.238 %
 
-The nonlinearity misses its stretch limit at every corner. The following figures are not available:
-
-- Supply power and transfer error at slow and fast, which no bench measures.
-- Any figure of the drawn macro as a whole, because only ota_core is drawn.
-
-Some transients stopped with "timestep too small" at a clock edge and ran through on their one repeat (five
-decks in four trim samples and the gain search decks at codes 8 and 9 at slow, in CI dfa5b6f). Those rows
-stay open in the pending list.
+The nonlinearity misses its stretch limit at every corner. No figure of the drawn macro as a whole is
+available, because only ota_core is drawn. The transfer error and the power at slow and fast, and the kick
+there, are measured by CI and not judged, since the specification sets those rows at typical; at fast the
+transfer error of −3.70 % FS is the summing nodes' common-mode step with the MIM at bcs, for which the gain
+code corrects the sensitivity.
 
 Timing
 ------
@@ -313,7 +315,7 @@ switch paths are open, so its kick lands on those capacitors and not on the ampl
 .. figure:: cycle.png
 
    VOUT and the phases in the third cycle at +5 G, tt, from a copy of the quick deck run by
-   ``make plots`` (extracted core, commit ebaa7b7). CLK is the comparator clock.
+   ``make plots`` (extracted core, plots 3a1e4e0). CLK is the comparator clock.
 
 Offset trim
 -----------
@@ -338,7 +340,7 @@ array spans −163 to +160 fF.
 .. figure:: trim_search.png
 
    Trim code at the end of each P2 with a +100 fF imbalance at tt, without mismatch or injected noise, from
-   a copy of the trim deck run by ``make plots`` (extracted core, commit ebaa7b7). The shaded cycles have
+   a copy of the trim deck run by ``make plots`` (extracted core, plots 3a1e4e0). The shaded cycles have
    swap high. Both searches end at 103, which is also the final code.
 
 The full calibration record runs on the model outside CI (``make calibration``, commit f0af63a): 200
@@ -356,7 +358,7 @@ trimmed at test. The tester measures at −5 and +5 G at 27 °C and 1.2 V and se
 sensitivity lies nearest to 52.91 mV/V/G, the typical corner's at code 16. The first code tried is the one
 computed from the MIM corner, and the gain array's relation places the next. The search ends when two
 adjacent codes lie on either side of the target. One code is 0.9 % of sensitivity, and the range is −14 to
-+14 %. In notes 43c3bfe (schematic) the search found 16, 8 and 25 at tt, slow and fast in two codes each.
++14 %. In CI 3a1e4e0 (extracted core) the search found 16, 8 and 25 at tt, slow and fast in two codes each.
 
 Plots
 -----
@@ -364,19 +366,19 @@ Plots
 .. figure:: transfer.png
 
    VOUT against acceleration at gain code 16 and 1.2 V. The line is the model at the default parameters in
-   its source, run by ``make plots`` (commit ebaa7b7), not at parameters from block runs. The squares are the
-   quick deck at tt (extracted core, sim ebaa7b7). The lower panel is the error against Vdd·(C1 − C2)/C_A
+   its source, run by ``make plots`` (plots 3a1e4e0), not at parameters from block runs. The squares are the
+   quick deck at tt (extracted core, plots 3a1e4e0). The lower panel is the error against Vdd·(C1 − C2)/C_A
    in percent of full scale.
 
 .. figure:: loop_gain.png
 
    Differential loop gain at 0 G in P1 and P2 at tt, from the Middlebrook injections of the loop bench
-   (extracted core, sim ebaa7b7).
+   (extracted core, plots 3a1e4e0).
 
 .. figure:: noise.png
 
    Noise spectra at tt from copies of the noise bench's held .noise decks, run by ``make plots`` (extracted
-   core, commit ebaa7b7). P1 is the noise at G that C_DS samples, P2 the differential output noise. The
+   core, plots 3a1e4e0). P1 is the noise at G that C_DS samples, P2 the differential output noise. The
    bench folds both into the 20.3 uG/rtHz estimate above.
 
 Layout
@@ -394,19 +396,19 @@ whole macro is not available yet.
      - Source and run
    * - ota_core size
      - 141.1 × 188.4 um (26,594 um²)
-     - layout, core 334fc59
+     - layout, CI 3a1e4e0
    * - DRC, kit KLayout deck
      - no violation
-     - layout, core 334fc59
+     - layout, CI 3a1e4e0
    * - LVS, netgen
-     - match, 55 MOS, 6 MIM, 19 ports
-     - layout, core 334fc59
+     - match, 61 devices (55 MOS, 6 MIM) and 19 ports
+     - layout, CI 3a1e4e0
    * - extracted wiring capacitance
      - 1491 fF
-     - extracted core, core 334fc59
+     - extracted core, CI 3a1e4e0
    * - lowest loop margin, differential and CM, P1 and P2
      - 85.95° tt, 86.64° slow, 85.92° fast
-     - extracted core, core 334fc59
+     - extracted core, CI 3a1e4e0
 
 .. figure:: ota_core.png
 

@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
-by hand and ran no simulation. Each finding below has its failing case, severity, fix, and the test or run
-that covers it. No requirement was eased. A second round of cases, read from the plan and the
-specification, is at the end; its cases were each run on the circuit where a run could show them.
+The plan was reviewed in four rounds by reviewers who had no part in it, each working concrete cases from the
+specification and the plan without simulation. The first round came before any design work. The second
+read three more cases from the plan and the specification, and each was then run on the circuit where a run
+could show it. The third followed the first landing (corners, drawn core, model, logic), and the fourth the
+plan beyond the specification (clock edges, CPU budget, summing-node common mode, operating range, drawn
+blocks, modes). Each finding below has its failing case, severity, fix, and the test or run that covers it.
+No requirement was eased.
 
 First round
 -----------
@@ -89,8 +92,8 @@ First round
 Second round
 ------------
 
-Three more cases were read from the plan and the specification, without simulation. Each was checked against
-the circuit as it now stands.
+Three more cases were read from the plan and the specification. Each was checked against the circuit as it
+now stands.
 
 .. list-table::
    :header-rows: 1
@@ -104,11 +107,13 @@ the circuit as it now stands.
        change; a bit 6 that is 0.3 LSB heavy makes that step 1.3 LSB, worth 28.9 mG, and with 13 mG of
        decision noise the offset reaches 41.9 mG. The budget has no step-error term.
      - serious
-     - Each trim unit is its own capacitor with its own mismatch draw, so a Monte Carlo that visits the
-       carries sees their step errors. The budget needs a step-error term beside quantisation and noise.
-     - ``trim`` bench: each sample runs +100 fF, -100 fF and one carry imbalance that its seed picks among
-       63/64, 31/32 and 95/96 at the corner's unit size. The budget's step-error term is 3 sigma 6 mG
-       (0.09 LSB sigma for the 63/64 step), added in power to quantisation and decision noise.
+     - Each trim unit is its own capacitor with its own mismatch draw, so a Monte Carlo sees the carries' step
+       errors. The budget's step-error term is 3 sigma 6 mG (0.09 LSB sigma for the 63/64 step), added in
+       power to quantisation and decision noise.
+     - The ``carry`` block bench of trim_array with its drivers: the step at the 63/64, 31/32 and 95/96
+       carries in a 16-sample Monte Carlo at slow, within 1 +- 0.5 LSB in every sample (row
+       trim_carry_step). The whole-circuit trim decks at one carry imbalance per sample run outside CI in
+       ``make robustness``, which records their offsets after trim.
    * - The comparator's own noise is in neither the budget nor the trim bench, and devices are silent in
        transient, so the Monte Carlo decides without it. 0.4 mV rms at its input would add 6.9 mG a decision.
      - serious for silicon
@@ -128,7 +133,7 @@ the circuit as it now stands.
 Third round
 -----------
 
-One reviewer read the specification and the changed plan after the first landing, without simulation.
+One reviewer read the specification and the changed plan after the first landing.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +168,64 @@ One reviewer read the specification and the changed plan after the first landing
      - phase_margin, cm_loop_margin and core_loop_margin.
    * - The trim Monte Carlo alone filled the CI time (522 s a sample at 9 CPU s a cycle).
      - serious
-     - Trim decks of 20 cycles in place of 50, noise only in the decision cycles, the slope taken from the
-       trim decks themselves, a 50 ns step limit, one repeat in place of five sets of numerics, the KLU
-       solver for the transients, a sample's three trim decks run at once, and the drawn core's fingers
-       joined in the simulated netlist (202 PSP instances down to 55).
-     - The README's table of time by bench from the whole CI run, and CI's 30-minute aim: the run of
-       dfa5b6f took 1761 s.
+     - Two trim decks of 18 cycles a sample in place of 50-cycle decks, noise only in the decision cycles,
+       the slope taken from the trim decks themselves, a 50 ns step limit, no repeated decks, the KLU solver
+       for the transients, a sample's trim decks run at once, the carry imbalance on a block bench, and the
+       drawn core's fingers joined in the simulated netlist (202 PSP instances down to 55).
+     - The README's table of CPU minutes by bench from the whole CI run, and CI's 30-minute aim: the run
+       of 3a1e4e0 took 1178 s of wall time on 8 cores and 140.9 CPU minutes.
+
+Fourth round
+------------
+
+One reviewer read the specification and the plan beyond it: clock edges, the CPU budget, an input
+common-mode feedback, the operating range, noise, the drawn blocks, the carry check on a block bench and
+the modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The chain's search deck at code 9 at slow stopped 0.6 ns into its first P2 rise, where a PULSE source
+       has no round-off, and with PWL clocks too. With no repeat, one such stop among some 60 transients
+       fails a CI run, and earlier runs had 7 to 12 stops each. One deck that runs through proves no cure.
+     - serious
+     - The clocks list every edge as PWL corners. Any other cure is judged by a count over at least 200
+       decks outside CI, and the command benches keep one counted repeat until that count is zero.
+     - ``make robustness``, whose count is in the design notes (Stopped transients), and the repeat rows
+       of the chain, start-up, trim, loop, noise and model benches.
+   * - The 200 CPU-minute cap did not close on the plan's own numbers: two 20-cycle trim decks and a
+       5-cycle noise transient per sample came to 144 CPU minutes, and 206 in all with four corners.
+     - serious
+     - Trim decks of 18 cycles, a noise-sizing transient of 3 cycles, the carry imbalance on a block bench,
+       and no idle cycles or repeats, so that the added devices are paid for.
+     - The README's table of CPU minutes by bench from a fresh-clone CI run, against 200: 138.0 minutes of
+       ngspice and 140.9 in all in the run of 3a1e4e0.
+   * - The +-2 G range would miss the settling row: C_A falls to 0.96 pF, beta to 0.11 to 0.13, and
+       today's settling becomes 3.3 to 4.5 time constants, an error of 1.1 to 3.7 %.
+     - serious
+     - The mode disconnects the unused C_A from SUM and raises the OTA's bias.
+     - Not built yet. The settle, noise and power benches run in that mode when it is built.
+   * - The input common-mode feedback's noise allowance left out the capacitance it adds to SUM: 0.55 to
+       0.87 pF a side lowers beta to 0.24 to 0.25 and adds 0.7 to 2.9 uG/rtHz at tt.
+     - serious at the hot low-supply crossing
+     - Its whole effect on the noise, beta included, is budgeted at 1 uG/rtHz at tt; correcting through
+       the C_R drive adds no capacitance; the residual is held to +-2.5 mV.
+     - Not built yet. The noise bench at every corner and crossing and the model's nonlinearity row cover
+       it when it is built.
+   * - The noise plan gave the current sources 64 % of the noise power, their share of the OTA alone; of
+       the total at tt (20.3 uG/rtHz) they carry 44 %, and with every source noiseless the total is still
+       15.2 uG/rtHz.
+     - minor
+     - The plan's noise line gives the shares of the total and aims at the input pair and the part outside
+       the OTA too.
+     - The noise bench's printed device contributions.
+
+Checked and found sound: moving the carry case to a trim-array block bench (a behavioural model of the two
+searches with a 0.5 LSB step error at 63/64, +-13 codes of comparator offset and 0.32 LSB of decision noise
+leaves a 3 sigma residue of 1.50 LSB, 33 mG), and the VCM decoupling's net charge through the reset, which is
+zero in steady state.

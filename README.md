@@ -30,78 +30,73 @@ second, so that the comparator's own offset drops out of the mean code.
 
 ## Results
 
-Every figure below comes from the whole run of `.ci/run` in a fresh clone of commit dfa5b6f on 2026-12-23,
-simulated in ngspice 45. It passed (exit 0) in 1761 s of wall time on 8 cores: ota_core ended SIGNOFF PASS
-and the macro SIGNOFF OPEN, open only on the two repeat rows below. The OTA core is the extracted layout in
-every bench; every other block is schematic. The trim figures are over the 16 Monte Carlo samples at the
-slow corner (1.08 V, −40 °C, ss devices, MIM and resistors at their worst case). Each corner runs at its
-own gain code (16 at tt, 8 at slow, 25 at fast).
+Every figure in this section comes from one whole run of `.ci/run` in a fresh clone of commit 3a1e4e0 on
+2026-12-24, with an empty HOME, simulated in ngspice 45. It passed (exit 0) in 1178 s of wall time on 8 cores
+and used 140.9 CPU minutes in all (every process of `make ci`). ota_core ended SIGNOFF PASS and the macro
+SIGNOFF PASS. The OTA core is the extracted layout in every bench, and every other block is its schematic.
+Limits are the specification's, except the rows marked as the project's own. Each row's figure is its worst
+over the corners where it is judged; the datasheet (`doc/datasheet.rst`) gives every corner.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| function_typical: VOUT against Vdd·(C1−C2)/C_A, worst of −5, 0, +5 G | ±3 % FS | −0.82 % | | | met |
-| sensitivity, gain trimmed at 27 °C and 1.2 V, against typical | ±3 % | 0 | +0.51 % | −0.29 % | met |
-| settling at the end of P2, full scale | ≤ 0.1 % | 0.010 % | 0.009 % | 0.027 % | met |
-| phase margin, worst of P1, P2 at 0 G and P2 at ±5 G | ≥ 55° | 88.7° | 90.2° | 88.3° | met |
-| CM loop phase margin | ≥ 55° | 85.9° | 84.0° | 85.9° | met |
-| booster loop margin (own row) | ≥ 55° | 77.7° | 76.7° | 78.1° | met |
-| output CM error, ends of P1 and P2 | ≤ 50 mV | 4.1 mV | 3.1 mV | 6.2 mV | met |
-| start-up from a supply ramp | ≤ 20 cycles | 8 | 9 | 7 | met |
-| offset before trim, Monte Carlo at slow, worst | ≤ 1270 mG | | 852 mG | | met, 16 of 16 samples |
-| offset after trim, Monte Carlo at slow, worst of +100, −100 fF and one carry | ≤ 40 mG | | 20.6 mG | | met, 16 of 16 samples (4.8 to 20.6 mG) |
-| trim converged, every sample | 1 | | 1 | | met |
-| noise, estimate from .noise, folded to fs/2, slope at 0 G | ≤ 25 uG/rtHz | 20.3 | 20.9 | 20.7 | met |
-| noise, stretch | ≤ 15 uG/rtHz | 20.3 | 20.9 | 20.7 | stretch, unmet |
-| supply power | ≤ 150 uW | 71.5 uW | | | met |
-| gain code, search against the MIM corner's computed code (own row) | ≤ 1 code | 0 | 0 | 0 | met |
-| comparator kick (own row), VOUT ±50 ns about the decision | ≤ 0.1 LSB | 0.027 LSB | | | met |
-| held operating point of the loop and noise benches (own rows) | ≤ 10 mV | 0.12 / 0.09 mV | 0.11 / 0.11 mV | 0.13 / 0.10 mV | met |
-| model against transistors on sensitivity (model bench) | ≤ 2 % | 0.016 % | 0.071 % | 0.144 % | met |
-| nonlinearity over ±5 G, model | ≤ 0.2 % FS | 0.222 % | 0.209 % | 0.238 % | stretch, unmet |
-| logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | met |
-| flow: routing violations, worst setup and hold slack at slow and fast with 5 % derate | 0, ≥ 0, ≥ 0 ns | 0, 48.74, 0.050 ns | | | met |
-| repeated transients of start-up, chain and trim (own rows) | 0 | 0 / 0 / | 0 / 2 / 5 decks in 4 samples | 0 / 0 / | open, listed in signoff/pending |
-| drawn core: core_loop_margin, DRC, LVS, layout fault | ≥ 55° | 85.95° | 86.64° | 85.92° | met, SIGNOFF PASS |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| sensitivity after the gain trim, against typical | ±3 % | +0.51 % | slow | met |
+| transfer error against Vdd·(C1−C2)/C_A, worst of −5, 0, +5 G (function_typical) | ±3 % FS | −0.82 % | tt | met |
+| settling at the end of P2, full scale | ≤ 0.1 % | 0.027 % | fast | met |
+| phase margin, worst of P1, P2 at 0 G and P2 at ±5 G | ≥ 55° | 88.3° | fast | met |
+| common-mode loop phase margin | ≥ 55° | 84.0° | slow | met |
+| output common-mode error, ends of P1 and P2 | ≤ 50 mV | 6.2 mV | fast | met |
+| start-up from a supply ramp | ≤ 20 cycles | 9 | slow | met |
+| offset after trim, worst of +100 and −100 fF | ≤ 40 mG | 24.7 mG | slow, 16 samples | met in 16 of 16 |
+| trim converged | 1 | 1 | slow, 16 samples | met in 16 of 16 |
+| offset before trim | ≤ 1270 mG | 852 mG | slow, 16 samples | met in 16 of 16 |
+| noise, estimate from .noise folded to fs/2 | ≤ 25 uG/rtHz | 20.9 | slow | met |
+| noise, stretch | ≤ 15 uG/rtHz | 20.9 | slow | stretch, unmet |
+| supply power | ≤ 150 uW | 71.5 uW | tt | met |
+| model against transistors on sensitivity | ≤ 2 % | 0.144 % | fast | met |
+| nonlinearity over ±5 G, model, stretch | ≤ 0.2 % FS | 0.238 % | fast | stretch, unmet |
+| logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | Icarus | met |
+| flow: routing violations; worst setup and hold slack at slow and fast, 5 % derate | 0; ≥ 0 ns | 0; 48.74 and 0.050 ns | OpenROAD | met |
+| comparator kick, VOUT ±50 ns about the decision (project) | ≤ 0.1 LSB | 0.027 LSB | tt | met |
+| gain code searched against the MIM corner's computed code (project) | ≤ 1 code | 0 | every corner | met |
+| held operating point of the loop and of the noise bench (project) | ≤ 10 mV | 0.13 and 0.11 mV | fast, slow | met |
+| gain booster loop margin (project) | ≥ 55° | 76.7° | slow | met |
+| repeated decks of the chain, start-up, loop, noise, model and trim benches (project) | 0 | 0 | every corner and sample | met |
+| trim array step at the 63/64, 31/32 and 95/96 carries, schematic array (project) | 1 ± 0.5 LSB | 0.844 LSB | slow, 16 samples | met in 16 of 16 |
+| supply power at every corner, printed and not judged (project, stretch) | ≤ 150 uW | 87.7 uW | fast | printed |
+| transfer error at every corner's gain code, printed and not judged (project, stretch) | ±3 % FS | −3.70 % | fast | printed, outside |
+| drawn core: lowest DM and CM loop margin in P1 and P2 (core_loop_margin) | ≥ 55° | 85.92° | fast | met, with DRC and LVS |
 
-All four planted faults are caught: the fixed full C_A (function_typical), the reversed gain bits
-(model_agreement), the swapped cascode gates in the layout (LVS) and the mean that rounds down in the trim
-controller (logic_bench).
+The three planted faults of the macro are caught: the fixed full C_A by function_typical, the reversed gain bits
+by model_agreement and the mean that rounds down by logic_bench. The swapped cascode gates in the layout are
+caught by LVS. The misses at the crossings of the operating range, which run outside CI, are in
+`signoff/pending`, with the design notes' entry "Crossings".
 
-Some transients stop with "timestep too small" just after a clock edge, where a Newton iterate overflows in
-the kit's PSP model, which has no voltage limiting. Every transient deck runs with ngspice's node damping, and
-a command bench repeats a stopped transient once with a tighter charge tolerance. In this run the chain's
-search decks at codes 8 and 9 at slow, four +100 fF trim decks and one noise transient of the trim samples,
-and the noise bench's transient at tt ran through on that repeat. Where the stops fall varies between runs
-of the same decks: the whole run of 172e932, which differs from dfa5b6f only in documents, failed after
-2133 s, because the −100 fF trim deck of sample 3 stopped on its repeat as well, and the start-up deck at slow
-needed its repeat. The repeat now runs under trapezoidal integration, under which both of those decks ran
-through. With it, the whole run of 9b26a98 passed (exit 0) in 1884 s, 84 s over the 30-minute aim, with the
-same verdicts (ota_core SIGNOFF PASS, the macro SIGNOFF OPEN on the repeat rows only): two chain decks at
-slow, the start-up deck at tt and seven trim samples' decks ran through on their repeat. The design notes
-record the five attempts at the cause.
+No transient of the run stopped with "timestep too small", and no deck was repeated. The campaign outside CI
+that showed it (`make robustness`, 269 transients with none stopped) and the fixes behind it are in the design
+notes' entry "Stopped transients".
 
-The whole run took 1761 s, under the 30-minute aim. The time by bench below is the sum of each ngspice
-process's run time from its folder's file times. Up to about 19 processes shared the 8 cores while the trim
-Monte Carlo ran, so these minutes overstate CPU time there; the run as a whole used at most 235 core-minutes
-against the budget's 140 for the trim Monte Carlo and 70 for the rest.
+The CPU time by bench below is the user and system time of every ngspice process of that run, each timed by
+`.ci/run` on its own, so processes that shared the cores are not counted twice.
 
-| Bench | ngspice process minutes | Runs |
+| Configuration and bench | ngspice CPU minutes | Runs |
 |---|---|---|
-| trim (16 samples) | 370 | 117 |
-| loop | 9.7 | 21 |
-| startup | 9.0 | 3 |
-| chain | 7.6 | 22 |
-| noise | 4.8 | 10 |
-| model | 3.9 | 15 |
-| cm | 3.5 | 3 |
-| faults (three planted faults of the macro) | 2.9 | 16 |
-| settle | 2.7 | 3 |
-| quick | 1.0 | 1 |
-| ota_core's core_loop | 0.9 | 3 |
-| power | 0.5 | 1 |
+| sense trim (16 samples) | 100.0 | 112 |
+| sense startup | 7.0 | 3 |
+| sense loop | 5.5 | 24 |
+| sense chain | 5.1 | 20 |
+| sense faults (three planted faults) | 4.1 | 16 |
+| sense cm | 3.0 | 3 |
+| sense quick | 2.9 | 3 |
+| sense model | 2.6 | 15 |
+| sense settle | 2.4 | 3 |
+| sense carry (16 samples) | 1.8 | 16 |
+| sense noise | 1.4 | 12 |
+| ota_core core_loop | 1.2 | 3 |
+| sense power | 0.9 | 3 |
+| tests | 0.0 | 3 |
+| all ngspice processes | 138.0 | 236 |
 
-The logic bench (Icarus, a few seconds) and the flow bench (OpenROAD, about 80 s of CPU) run no ngspice and are
-not in the table.
+The logic bench (Icarus) and the flow bench (OpenROAD) run no ngspice and are in the total only.
 
 ## Model, logic and flow
 
@@ -116,7 +111,9 @@ reset test from unknown and random states. `scripts/flow.py` runs the kit's stoc
 is `doc/datasheet.rst`; `make plots` redraws its curves.
 
 Outside CI, `make calibration` runs the full calibration record on the model (200 parts over the imbalance
-range) and `make crossings` the crossings of the corners.
+range), `make crossings` the crossings of the corners (`CROSSING_JOBS=N` sets how many run at once), and
+`make robustness` the campaign of over 200 transient decks that counts those that stop with "timestep too
+small" (design notes, entry "Stopped transients").
 
 ## Drawn core
 
@@ -129,24 +126,15 @@ its extracted netlist in every bench of the macro.
 
 ![ota_core layout](doc/ota_core.png)
 
-| Figure | Value | Run |
-|---|---|---|
-| size | 141.1 x 188.4 um (26,594 um2 by signoff) | `signoff run signoff/ota_core.toml` on 334fc59, SIGNOFF PASS in 91 s |
-| DRC, kit KLayout deck | no violation | same |
-| LVS, netgen | match: 55 MOS and 6 MIM, 19 ports | same |
-| extracted wiring capacitance | 1491 fF | same |
-| lowest loop margin, DM and CM in P1 and P2 (core_loop, at least 55 deg) | 85.95 deg tt, 86.64 slow, 85.92 fast | same, extracted core |
-| quick at tt: transfer error, sensitivity, comparator kick | -0.82 % FS, 52.91 mV/V/G, 0.027 LSB | `signoff sim signoff/sense.toml quick --corner tt` on 334fc59, extracted core, 81 s |
-
-With `--schematic` the same quick run gave 0.74 % FS, 52.91 mV/V/G and 0.012 LSB in 48 s. The planted layout
-fault (`tests/faults/swapped_cascode_gates.patch`) is caught by LVS.
+Its size, DRC and LVS results, extracted wiring capacitance and loop margins from the CI run of 3a1e4e0
+(`signoff run signoff/ota_core.toml`, SIGNOFF PASS) are in the datasheet's Layout section. The planted
+layout fault (`tests/faults/swapped_cascode_gates.patch`) is caught by LVS.
 
 The benches simulate the project's own extraction of the core (`make layout` writes
 `build/layout/ota_core.spice`): Magic's netlist of the layout (`layout/extract.tcl`) with the fingers of each
 device joined into one instance by `scripts/extracted.py`, which signoff matches against the schematic. Magic
-finds 202 fingers; joined, they are 55 devices, and a trim deck runs in about 30 % less CPU time with the
-same outputs (design notes). The CI run of dfa5b6f gave the same core_loop margins and wiring capacitance as
-the run of 334fc59 above.
+finds 202 fingers, which join into 55 devices once the four dummies are left out (design notes, "Fingers of the
+drawn core simulated one by one").
 
 The macro's blocks are in `cells/`, one subcircuit a file; `cells/sense_top.spice` joins them. The trim
 controller is `rtl/trim_ctrl.sv`; during the trim bench it runs inside ngspice through d_cosim and Icarus.
