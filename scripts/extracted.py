@@ -35,6 +35,7 @@ def join_fingers(text, name, ports):
         raise ValueError(f"extracted ports {' '.join(sorted(found))} are not the schematic's {' '.join(sorted(ports))}")
 
     devices = {}
+    wiring = []
     others = []
     dropped = 0
     for line in lines[heads[0] + 1:]:
@@ -54,6 +55,8 @@ def join_fingers(text, name, ports):
                 values = {SWAPPED.get(key, key): value for key, value in values.items()}
             key = (drain, gate, source, bulk, tokens[5], values["w"], values["l"])
             devices.setdefault(key, []).append(values)
+        elif tokens[0][0].lower() == "c" and len(tokens) == 4:
+            wiring.append((*sorted(tokens[1:3]), tokens[3]))
         else:
             others.append(line)
 
@@ -71,6 +74,10 @@ def join_fingers(text, name, ports):
                          for key in ("ad", "pd", "as", "ps"))
         out.append(f"{instance} {drain} {gate} {source} {bulk} {model} {areas} w={width} l={length} "
                    f"m={len(fingers)} pre_layout=0")
+    # Magic lists the wiring capacitors in an order that changes from one build to the next, and with it the
+    # simulated outputs moved slightly (the model bench's settling time constant by 0.1 ns), so they are
+    # written sorted by their nets.
+    out += [f"C{index} {first} {second} {value}" for index, (first, second, value) in enumerate(sorted(wiring))]
     out += others
     out.append(".ends")
     fingers = sum(len(group) for group in devices.values())

@@ -16,7 +16,6 @@ PAD = 0.5e-12                            # stator pad of the sensor bench
 TAIL_US = [0.45, 0.5, 0.55, 0.6, 0.7, 0.8]    # P2 rises at 0.402 us in the p2_step deck
 TAIL_FLOOR = 3e-4                        # share of the final value below which the drift after P2 dominates
 CODE_LINE = re.compile(r"^\.param gain=16$", re.M)
-START_LINE = re.compile(r"^\.param cmctl_start=0\.2165$", re.M)
 
 
 def core_gain(header, netlist, directory):
@@ -27,11 +26,10 @@ def core_gain(header, netlist, directory):
 
 
 def p2_step(header, netlist, directory, code, cmctl):
-    body = Path("benches/p2_step.spice").read_text()
-    body, codes = CODE_LINE.subn(f".param gain={code}", body)
-    body, starts = START_LINE.subn(f".param cmctl_start={cmctl:.6g}", body)
-    if codes != 1 or starts != 1:
-        raise ValueError("p2_step deck has no single gain or cmctl start line to set")
+    body, codes = CODE_LINE.subn(f".param gain={code}", Path("benches/p2_step.spice").read_text())
+    if codes != 1:
+        raise ValueError("p2_step deck has no single gain line to set")
+    body = chain.with_start(body, cmctl)
     log = runs.run(runs.compose(body, header, netlist), directory, "p2_step")
     names = [f"{kind}_{label}" for label in ("z", "p5")
              for kind in ["vreset", "vreleased", "vend", "vfinal"] + [f"vtail{k + 1}" for k in range(len(TAIL_US))]]

@@ -36,6 +36,15 @@ def test_fingers_join_with_their_mean_areas():
     assert text.rstrip().endswith(".ends")
 
 
+def test_wiring_capacitors_come_out_in_one_order():
+    text = (CASES / "fingers_extracted.spice").read_text()
+    more = text.replace("C0 out vss 1.5f\n", "C0 out vss 1.5f\nC1 in mid 0.2f\nC2 vdd in 0.3f\n")
+    shuffled = text.replace("C0 out vss 1.5f\n", "C0 in vdd 0.3f\nC1 vss out 1.5f\nC2 in mid 0.2f\n")
+    first = extracted.join_fingers(more, "core", PORTS)[0]
+    assert first == extracted.join_fingers(shuffled, "core", PORTS)[0]
+    assert "C0 in mid 0.2f\nC1 in vdd 0.3f\nC2 out vss 1.5f\n" in first
+
+
 def test_ports_must_be_the_schematics():
     with pytest.raises(ValueError, match="not the schematic"):
         extracted.join_fingers((CASES / "fingers_extracted.spice").read_text(), "core", ["in", "out", "vdd", "gnd"])
