@@ -96,12 +96,16 @@ Loop and noise benches held at DC
     36 mV above it at fast in P2, since C_R is on-chip MIM and the sensor is not.
   - Every node gets a .nodeset at its transient level. With guesses on the held nodes alone the latches of
     the clock generator and the comparator took some .op runs into a solution that is not a number.
-  - The held decks run on Sparse, since .op with nodesets ran out of memory on KLU and .noise does not run on
-    KLU, and with node damping, which cuts a Newton iterate that moves a node by more than 10 V. Without it
-    the +5 G P2 .op of the loop bench at fast failed from its nodesets (signoff sim on 476b375), and with it
-    the other held decks there reached the same operating points to every printed digit.
-  - A held .op that still fails is repeated with a 100 Gohm shunt from every node, then without nodesets,
-    and the bench prints its repeats.
+  - The held decks run on Sparse, since .op with nodesets ran out of memory on KLU and .noise does not run
+    on KLU, with a 100 Gohm shunt from every node and with node damping. Some nodes of the static phases
+    touch only capacitors and open switches, and the full-scale P2 .op of the loop bench at fast failed from
+    its nodesets where leakage alone had to set them: at +5 G in a signoff sim of the loop bench on 476b375,
+    and, with node damping, at -5 G in the CI run of 880cffd, whose extracted netlist lists the same
+    capacitors as that of 3a1e4e0 in another order. With the shunt all 50 held decks of that run converged,
+    and it moved the output CM by 0.5 to 0.9 mV and the noise by under 0.05 %. Node damping cuts a Newton
+    iterate that moves a node by more than 10 V, which the kit's MOS model does not limit.
+  - A held .op that still fails is repeated without the shunt, then without nodesets, and the bench prints
+    its repeats.
 
   The rows loop_operating_point and noise_operating_point hold the held point within 10 mV of the settled
   one. The loop bench breaks each gain booster's loop in a copy of the cells' netlist, since a plain deck
@@ -186,8 +190,8 @@ Stopped transients
   whose .op fails are still repeated with a 100 Gohm shunt and then without nodesets (entry "Loop and noise
   benches held at DC"): in that campaign the +5 G P2 .op of the loop bench at fast and at ff, 85 C, 1.08 V
   needed it, with cmctl started on the plain decks' line. The loop, noise and trim benches now start cmctl
-  at the CMFB's DC law and solve their held .op with node damping, and in the CI run of 3a1e4e0 no held
-  deck was repeated and none of its 236 ngspice runs stopped. The carry decks' offsets after trim in the
+  at the CMFB's DC law and solve their held .op with a shunt and node damping (entry "Loop and noise
+  benches held at DC"). The carry decks' offsets after trim in the
   third campaign lay between -15.6 and +26.8 mG (whole circuit with the trim controller, extracted core).
 
 Trim Monte Carlo

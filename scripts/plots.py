@@ -13,7 +13,7 @@ import numpy as np
 
 import post
 import trim
-from sense import measure, runs
+from sense import held, measure, runs
 
 # FIGURES
 WIDTH_IN = 4.8
@@ -96,7 +96,7 @@ def run_noise_spectrum(noise_folder, phase, work):
     """The bench's held .noise deck of one phase, writing the output spectrum in place of the summary.
 
     A held deck that failed was repeated in a folder of its own, so the last folder is the one that ran through."""
-    tried = [noise_folder / f"noise_{phase}{suffix}" for suffix in ("", "_shunt", "_guess")]
+    tried = [noise_folder / f"noise_{phase}{suffix}" for suffix in ["", *(f"_{label}" for label, _ in held.REPEATS)]]
     finished = [folder for folder in tried if (folder / "run.log").exists()]
     if not finished:
         raise FileNotFoundError(f"noise run of {phase} has no log")

@@ -4,6 +4,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from sense import held
+
 CONFIG = "signoff/robustness/robustness.toml"
 CORNERS = "tt,slow,fast,slow_mim_bcs,fast_low_supply,fast_mim_wcs"
 SAMPLES = 32
@@ -66,9 +68,10 @@ def survey(root):
 
 
 def held_repeats(root):
-    """Held decks whose .op failed and that were run again with a shunt or without nodesets."""
+    """Held decks whose .op failed and that were run again under other numerics."""
+    suffixes = tuple(f"_{label}" for label, _ in held.REPEATS)
     return sorted(str(log.parent.relative_to(root)) for log in root.rglob("run.log")
-                  if log.parent.name.endswith(("_shunt", "_guess")))
+                  if log.parent.name.endswith(suffixes))
 
 
 def carry_offsets(root):

@@ -71,10 +71,10 @@ def test_held_deck_guesses_every_node_and_sets_the_levels():
     assert "set level_sp = 0.01\n" in deck and "set level_sn = -0.01\n" in deck
     assert "set level_cm = 0.05\n" in deck
     assert deck.count(".control") == 1 and "tran 50n" not in deck and "\nop\n" in deck
-    assert deck.count(held.SOLVER) == 1 and "rshunt=" not in deck
-    shunt, guess = (change(deck) for _, change in held.REPEATS)
-    assert ".options sparse nodedamping=1 rshunt=1e11\n" in shunt and shunt.count(".nodeset") == deck.count(".nodeset")
-    assert ".options sparse nodedamping=1\n" in deck
+    assert deck.count(held.SOLVER) == 1 and deck.count("rshunt=1e11") == 1
+    bare, guess = (change(deck) for _, change in held.REPEATS)
+    assert "rshunt=" not in bare and bare.count(".nodeset") == deck.count(".nodeset")
+    assert ".options sparse nodedamping=1\n" in bare
     assert ".nodeset" not in guess and guess.count("\n") == deck.count("\n") - deck.count(".nodeset")
 
 

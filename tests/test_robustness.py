@@ -33,12 +33,12 @@ def test_survey_counts_transients_and_their_stops(tmp_path):
     deck(tmp_path, "trim/spec/trim_carry/slow_sample_1/trim_pos", True, stop)
     deck(tmp_path, "trim/spec/trim_carry/slow_sample_1/trim_neg", True, "vout_c0 = -0.1\n")
     deck(tmp_path, "trim/spec/trim_carry/slow_sample_1/noise_p1", False, "error\n")
-    deck(tmp_path, "trim/spec/trim_carry/slow_sample_1/noise_p2_shunt", False, "p2_rms_out = 1\n")
+    deck(tmp_path, "trim/spec/trim_carry/slow_sample_1/noise_p2_bare", False, "p2_rms_out = 1\n")
     decks = robustness.survey(tmp_path)
     assert len(decks) == 2
     stopped = [entry for entry in decks if entry[2]]
     assert [(entry[1], entry[2]) for entry in stopped] == [("trim_carry", [3.1526e-06])]
-    assert robustness.held_repeats(tmp_path) == ["trim/spec/trim_carry/slow_sample_1/noise_p2_shunt"]
+    assert robustness.held_repeats(tmp_path) == ["trim/spec/trim_carry/slow_sample_1/noise_p2_bare"]
     assert robustness.report(tmp_path, []) == (2, 1)
     assert "P2 rise of cycle 0" in (tmp_path / "report.txt").read_text()
 

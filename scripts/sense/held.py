@@ -5,16 +5,15 @@ SWITCHES = {"p1": (1, 0), "p2": (0, 1)}             # vp1, vp2 in the static pha
 LEVELS = ("level_gp", "level_gn", "level_sp", "level_sn", "level_cm")
 
 # With nodesets, .op on the KLU solver stopped with "out of memory" at once, and ngspice's .noise does not run
-# on KLU, so the held decks take Sparse. Node damping cuts a Newton iterate that moves a node by more than
-# 10 V, which the kit's MOS model does not limit: without it the +5 G P2 .op of the loop bench at fast failed
-# from its nodesets, and with it the other held decks there reached the same operating point to every digit.
-SOLVER = ".options sparse nodedamping=1\n"
+# on KLU, so the held decks take Sparse. Some nodes of the static phases touch only capacitors and open
+# switches, and the full-scale P2 .op at fast failed from its nodesets whenever their leakage alone had to set
+# them, +5 G in one build and -5 G in another. A 100 Gohm shunt from every node sets them and lies far below
+# every conductance of the loops: it moves the output CM by under 1 mV and the noise by under 0.05 %. Node
+# damping cuts a Newton iterate that moves a node by more than 10 V, which the kit's MOS model does not limit.
+SOLVER = ".options sparse nodedamping=1 rshunt=1e11\n"
 
-# Some held .op runs still end in a solution that is not a number, and which set of numerics gets through
-# changes by chance (see the design notes). Such a deck is repeated under two other sets in turn: a 100 Gohm
-# shunt from every node, which sets the nodes that only capacitors and open switches touch and lies far below
-# every conductance of the loops, and then no nodesets at all.
-REPEATS = (("shunt", lambda deck: deck.replace(SOLVER, ".options sparse nodedamping=1 rshunt=1e11\n", 1)),
+# A held .op that still fails is repeated without the shunt, then without nodesets (see the design notes).
+REPEATS = (("bare", lambda deck: deck.replace(SOLVER, ".options sparse nodedamping=1\n", 1)),
            ("guess", lambda deck: "".join(line for line in deck.splitlines(keepends=True)
                                           if not line.startswith(".nodeset "))))
 
