@@ -30,12 +30,13 @@ The runs are:
 
    * - Label
      - Run
-   * - CI 3a1e4e0
-     - the whole run of the CI script in a fresh clone of commit 3a1e4e0, ngspice 45, exit 0 in 1178 s, both
+   * - CI 75b426d
+     - the whole run of the CI script in a fresh clone of commit 75b426d, ngspice 45, exit 0 in 985 s, both
        configurations SIGNOFF PASS
    * - plots 3a1e4e0
-     - ``make plots`` in that clone: the quick, noise and loop benches at tt, and copies of the quick, trim
-       and noise decks that the plots need
+     - ``make plots`` in a fresh clone of commit 3a1e4e0: the quick, noise and loop benches at tt, and copies
+       of the quick, trim and noise decks that the plots need (the held decks then had no shunt, which moves
+       the noise by under 0.05 %)
    * - notes 10ee15b
      - ``signoff sim`` runs on that commit, recorded in the design notes
 
@@ -140,43 +141,43 @@ named corner alone.
      - −0.82 %
      - −2.01 % (measured, not judged)
      - −3.70 % (measured, not judged)
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - sensitivity at the corner's gain code (16, 8, 25), ±5 G secant
      -
      - 52.91 mV/V/G
      - 53.19 mV/V/G
      - 52.77 mV/V/G
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - sensitivity after the gain trim, against tt
      - ±3 %
      - 0
      - +0.51 %
      - −0.29 %
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - settling error at the end of P2, full scale
      - ≤ 0.1 %
      - 0.010 %
      - 0.009 %
      - 0.027 %
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - phase margin, worst of P1, P2 at 0 G and P2 at ±5 G
      - ≥ 55°
      - 88.7°
      - 90.2°
      - 88.3°
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - common-mode loop phase margin
      - ≥ 55°
      - 85.9°
      - 84.0°
      - 85.9°
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - gain booster loop margin
      - ≥ 55°
      - 77.7°
      - 76.7°
      - 78.1°
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - unity-gain frequency of the differential loop, P1 and P2 at 0 G
      -
      - 3.01, 2.56 MHz
@@ -194,61 +195,61 @@ named corner alone.
      - 4.1 mV
      - 3.1 mV
      - 6.2 mV
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - start-up from a supply ramp
      - ≤ 20 cycles
      - 8
      - 9
      - 7
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - noise, estimate from .noise folded to fs/2 (stretch limit 15)
      - ≤ 25 uG/rtHz
      - 20.3
      - 20.9
      - 20.7
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - supply power
      - ≤ 150 uW
      - 71.5 uW
      - 62.2 uW (measured, not judged)
      - 87.7 uW (measured, not judged)
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - comparator kick, VOUT ±50 ns about the decision
      - ≤ 0.1 LSB
      - 0.027 LSB
      - 0.015 LSB (measured, not judged)
      - 0.042 LSB (measured, not judged)
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - offset before trim, 16 Monte Carlo samples, worst
      - ≤ 1270 mG
      -
      - 852 mG
      -
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - offset after trim at +100 and −100 fF, 16 samples, worst
      - ≤ 40 mG
      -
      - 24.7 mG
      -
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - trim searches converged
      - every sample
      -
      - 16 of 16
      -
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - trim array step at the 63/64, 31/32 and 95/96 carries, 16 samples (project's own limit)
      - 1 ± 0.5 LSB
      -
      - 0.84 to 1.10 LSB
      -
-     - schematic array, CI 3a1e4e0
+     - schematic array, CI 75b426d
 
 The noise estimate is a .noise estimate of a clocked circuit, since ngspice has no periodic noise analysis.
 It misses the stretch limit of 15 uG/rtHz at every corner. The sensor's Brownian noise (about 17 uG/rtHz) is
 not included.
 
-The model bench compares the real-number model with the transistors at each corner (CI 3a1e4e0, extracted
+The model bench compares the real-number model with the transistors at each corner (CI 75b426d, extracted
 core against the model with parameters from block runs at that corner):
 
 .. list-table::
@@ -358,7 +359,7 @@ trimmed at test. The tester measures at −5 and +5 G at 27 °C and 1.2 V and se
 sensitivity lies nearest to 52.91 mV/V/G, the typical corner's at code 16. The first code tried is the one
 computed from the MIM corner, and the gain array's relation places the next. The search ends when two
 adjacent codes lie on either side of the target. One code is 0.9 % of sensitivity, and the range is −14 to
-+14 %. In CI 3a1e4e0 (extracted core) the search found 16, 8 and 25 at tt, slow and fast in two codes each.
++14 %. In CI 75b426d (extracted core) the search found 16, 8 and 25 at tt, slow and fast in two codes each.
 
 Plots
 -----
@@ -396,19 +397,19 @@ whole macro is not available yet.
      - Source and run
    * - ota_core size
      - 141.1 × 188.4 um (26,594 um²)
-     - layout, CI 3a1e4e0
+     - layout, CI 75b426d
    * - DRC, kit KLayout deck
      - no violation
-     - layout, CI 3a1e4e0
+     - layout, CI 75b426d
    * - LVS, netgen
      - match, 61 devices (55 MOS, 6 MIM) and 19 ports
-     - layout, CI 3a1e4e0
+     - layout, CI 75b426d
    * - extracted wiring capacitance
      - 1491 fF
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
    * - lowest loop margin, differential and CM, P1 and P2
      - 85.95° tt, 86.64° slow, 85.92° fast
-     - extracted core, CI 3a1e4e0
+     - extracted core, CI 75b426d
 
 .. figure:: ota_core.png
 

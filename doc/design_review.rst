@@ -173,7 +173,7 @@ One reviewer read the specification and the changed plan after the first landing
        for the transients, a sample's trim decks run at once, the carry imbalance on a block bench, and the
        drawn core's fingers joined in the simulated netlist (202 PSP instances down to 55).
      - The README's table of CPU minutes by bench from the whole CI run, and CI's 30-minute aim: the run
-       of 3a1e4e0 took 1178 s of wall time on 8 cores and 140.9 CPU minutes.
+       of 75b426d took 985 s of wall time on 8 cores and 119.7 CPU minutes.
 
 Fourth round
 ------------
@@ -203,8 +203,8 @@ the modes.
      - serious
      - Trim decks of 18 cycles, a noise-sizing transient of 3 cycles, the carry imbalance on a block bench,
        and no idle cycles or repeats, so that the added devices are paid for.
-     - The README's table of CPU minutes by bench from a fresh-clone CI run, against 200: 138.0 minutes of
-       ngspice and 140.9 in all in the run of 3a1e4e0.
+     - The README's table of CPU minutes by bench from a fresh-clone CI run, against 200: 117.2 minutes of
+       ngspice and 119.7 in all in the run of 75b426d.
    * - The +-2 G range would miss the settling row: C_A falls to 0.96 pF, beta to 0.11 to 0.13, and
        today's settling becomes 3.3 to 4.5 time constants, an error of 1.1 to 3.7 %.
      - serious

@@ -217,7 +217,7 @@ Trim Monte Carlo
     bench capacitor, because meas integ over the saved points read code 127 about one LSB low. The steps
     spread by about 0.07 LSB sigma at 63/64 and 0.06 at the other two, as the MIM's mismatch of 0.8 % a unit
     over the 127 and 63 units involved predicts, and the 31/32 and 95/96 steps agree within 1e-4 LSB, since
-    bit 6 adds the same charge at both (CI run of 3a1e4e0, 16 samples at slow, schematic array). The README
+    bit 6 adds the same charge at both (CI run of 75b426d, 16 samples at slow, schematic array). The README
     gives the worst step of that run.
 
 Comparator
@@ -261,7 +261,7 @@ against the gate. The model bench reads the capacitors from the cells at the cor
 table from core_gain and the settling time constant and 0 G offset from benches/p2_step.spice, and compares
 the model's +-5 G secant with the whole circuit's at the corner's gain code. The datasheet gives
 the model's and the transistors' sensitivity and the model's nonlinearity at each corner from the CI run of
-3a1e4e0.
+75b426d.
 
 Nonlinearity over the stretch row
   The common charge on each summing node grows with x squared, so the nodes' common mode rises by about

@@ -30,9 +30,9 @@ second, so that the comparator's own offset drops out of the mean code.
 
 ## Results
 
-Every figure in this section comes from one whole run of `.ci/run` in a fresh clone of commit 3a1e4e0 on
-2026-12-24, with an empty HOME, simulated in ngspice 45. It passed (exit 0) in 1178 s of wall time on 8 cores
-and used 140.9 CPU minutes in all (every process of `make ci`). ota_core ended SIGNOFF PASS and the macro
+Every figure in this section comes from one whole run of `.ci/run` in a fresh clone of commit 75b426d on
+2026-12-24, with an empty HOME, simulated in ngspice 45. It passed (exit 0) in 985 s of wall time on 8 cores
+and used 119.7 CPU minutes in all (every process of `make ci`). ota_core ended SIGNOFF PASS and the macro
 SIGNOFF PASS. The OTA core is the extracted layout in every bench, and every other block is its schematic.
 Limits are the specification's, except the rows marked as the project's own. Each row's figure is its worst
 over the corners where it is judged; the datasheet (`doc/datasheet.rst`) gives every corner.
@@ -58,7 +58,7 @@ over the corners where it is judged; the datasheet (`doc/datasheet.rst`) gives e
 | flow: routing violations; worst setup and hold slack at slow and fast, 5 % derate | 0; ≥ 0 ns | 0; 48.74 and 0.050 ns | OpenROAD | met |
 | comparator kick, VOUT ±50 ns about the decision (project) | ≤ 0.1 LSB | 0.027 LSB | tt | met |
 | gain code searched against the MIM corner's computed code (project) | ≤ 1 code | 0 | every corner | met |
-| held operating point of the loop and of the noise bench (project) | ≤ 10 mV | 0.13 and 0.11 mV | fast, slow | met |
+| held operating point of the loop and of the noise bench (project) | ≤ 10 mV | 0.83 and 0.83 mV | slow, slow | met |
 | gain booster loop margin (project) | ≥ 55° | 76.7° | slow | met |
 | repeated decks of the chain, start-up, loop, noise, model and trim benches (project) | 0 | 0 | every corner and sample | met |
 | trim array step at the 63/64, 31/32 and 95/96 carries, schematic array (project) | 1 ± 0.5 LSB | 0.844 LSB | slow, 16 samples | met in 16 of 16 |
@@ -80,21 +80,21 @@ The CPU time by bench below is the user and system time of every ngspice process
 
 | Configuration and bench | ngspice CPU minutes | Runs |
 |---|---|---|
-| sense trim (16 samples) | 100.0 | 112 |
-| sense startup | 7.0 | 3 |
-| sense loop | 5.5 | 24 |
-| sense chain | 5.1 | 20 |
-| sense faults (three planted faults) | 4.1 | 16 |
-| sense cm | 3.0 | 3 |
-| sense quick | 2.9 | 3 |
-| sense model | 2.6 | 15 |
-| sense settle | 2.4 | 3 |
-| sense carry (16 samples) | 1.8 | 16 |
-| sense noise | 1.4 | 12 |
-| ota_core core_loop | 1.2 | 3 |
-| sense power | 0.9 | 3 |
+| sense trim (16 samples) | 85.7 | 112 |
+| sense startup | 6.1 | 3 |
+| sense loop | 4.3 | 24 |
+| sense chain | 4.2 | 20 |
+| sense cm | 2.9 | 3 |
+| sense faults (three planted faults) | 2.9 | 16 |
+| sense quick | 2.5 | 3 |
+| sense model | 2.3 | 15 |
+| sense settle | 2.0 | 3 |
+| sense carry (16 samples) | 1.5 | 16 |
+| sense noise | 1.1 | 12 |
+| sense power | 0.8 | 3 |
+| ota_core core_loop | 0.7 | 3 |
 | tests | 0.0 | 3 |
-| all ngspice processes | 138.0 | 236 |
+| all ngspice processes | 117.2 | 236 |
 
 The logic bench (Icarus) and the flow bench (OpenROAD) run no ngspice and are in the total only.
 
@@ -126,7 +126,7 @@ its extracted netlist in every bench of the macro.
 
 ![ota_core layout](doc/ota_core.png)
 
-Its size, DRC and LVS results, extracted wiring capacitance and loop margins from the CI run of 3a1e4e0
+Its size, DRC and LVS results, extracted wiring capacitance and loop margins from the CI run of 75b426d
 (`signoff run signoff/ota_core.toml`, SIGNOFF PASS) are in the datasheet's Layout section. The planted
 layout fault (`tests/faults/swapped_cascode_gates.patch`) is caught by LVS.
 
