@@ -4,6 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import clocks
 from sense import held
 
 CONFIG = "signoff/robustness/robustness.toml"
@@ -17,23 +18,26 @@ CAMPAIGN = {
     "trim": (["trim_carry"], "slow", SAMPLES, 4),
 }
 
-PERIOD, P1_END, P2_START, P2_END, EDGE = 6.25e-6, 3.05e-6, 3.152e-6, 6.146e-6, 2e-9
-LONG_P2 = 29.96e-6
+LONG_P2 = 29.96e-6      # the settle deck's third P2
 STOP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 TRAN = re.compile(r"^\s*tran\s", re.M)
 
 
 def edges(bench, until):
     """(time, name) of every clock edge's start up to a time; the settle deck's third P2 lasts long_p2."""
+    times = clocks.timing()[1]
+    period, edge = times["period"], times["edge"]
     found = []
     cycle = 0
-    while cycle * PERIOD <= until:
-        base = cycle * PERIOD
-        found += [(base + P1_END, f"P1 fall of cycle {cycle}"), (base + P2_START, f"P2 rise of cycle {cycle}")]
+    while cycle * period <= until:
+        base = cycle * period
+        found += [(base + times["p1_end"], f"P1 fall of cycle {cycle}"),
+                  (base + times["p2_start"], f"P2 rise of cycle {cycle}")]
         if bench == "settle" and cycle == 2:
-            found.append((base + P2_START + EDGE + LONG_P2, f"P2 fall of cycle {cycle}"))
+            found.append((base + times["p2_start"] + edge + LONG_P2, f"P2 fall of cycle {cycle}"))
             break
-        found += [(base + P2_END, f"P2 fall of cycle {cycle}"), (base + PERIOD - EDGE, f"P1 rise of cycle {cycle + 1}")]
+        found += [(base + times["p2_end"], f"P2 fall of cycle {cycle}"),
+                  (base + period - edge, f"P1 rise of cycle {cycle + 1}")]
         cycle += 1
     return sorted(found)
 
@@ -89,9 +93,10 @@ def carry_offsets(root):
 def report(root, failures):
     decks = survey(root)
     stopped = [deck for deck in decks if deck[2]]
+    repeats = held_repeats(root)
     lines = [f"transient decks: {len(decks)}",
              f"decks that stopped: {len(stopped)}",
-             f"held decks repeated after a failed .op: {len(held_repeats(root))} {' '.join(held_repeats(root))}",
+             f"held decks repeated after a failed .op: {len(repeats)} {' '.join(repeats)}",
              f"signoff runs with a missed row or a failure: {' '.join(failures) or 'none'}", ""]
     for folder, bench, stops in stopped:
         for time in stops:

@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import chain
+import clocks
 import noise
 from sense import measure, runs
 
@@ -17,8 +18,6 @@ FIRST = 8                   # N1 held, swap low
 SECOND = 16                 # N2 held, swap high
 AFTER = (17,)               # final code
 DECISIONS = list(range(1, 8)) + list(range(9, 16))
-PERIOD = 6.25e-6
-EDGE = 2e-9
 IMBALANCE_LINE = ".param accel=0 imbalance=100f"
 NOISE_LINE = "vnoise sp_sensor sp dc 0"
 START_INCLUDE = ".include benches/start.spice"
@@ -49,16 +48,18 @@ def noise_source(seed, level, label):
 
     A fresh level starts 50 ns before each decision cycle, inside the P2-to-P1 gap, and another at 3.1 us into
     the cycle, inside the P1-to-P2 gap; the level returns to zero before each hold cycle."""
+    times = clocks.timing()[1]
+    period, edge = times["period"], times["edge"]
     draws = random.Random(f"{seed}-{label}")
     changes = []
     for cycle in DECISIONS:
-        changes.append((cycle * PERIOD - 50e-9, level * draws.gauss(0, 1)))
-        changes.append((cycle * PERIOD + 3.1e-6, level * draws.gauss(0, 1)))
+        changes.append((cycle * period - 50e-9, level * draws.gauss(0, 1)))
+        changes.append((cycle * period + 3.1e-6, level * draws.gauss(0, 1)))
         if cycle + 1 not in DECISIONS:
-            changes.append(((cycle + 1) * PERIOD - 50e-9, 0.0))
+            changes.append(((cycle + 1) * period - 50e-9, 0.0))
     corners, previous = ["0 0"], 0.0
     for time, value in changes:
-        corners.append(f"{time:.12g} {previous:.6g} {time + EDGE:.12g} {value:.6g}")
+        corners.append(f"{time:.12g} {previous:.6g} {time + edge:.12g} {value:.6g}")
         previous = value
     return f"{NOISE_LINE} pwl({' '.join(corners)})"
 

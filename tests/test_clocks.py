@@ -10,17 +10,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import clocks  # noqa: E402
 
 TOLERANCE = 1e-14       # seconds between a corner and the time point that lands on it
-UNITS = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-
-
-def value(text):
-    number, unit = re.fullmatch(r"([0-9.e+-]+)([munp]?)", text.strip()).groups()
-    return float(number) * UNITS[unit]
-
-
-def timing():
-    line = re.search(r"^\.param period=.*$", (ROOT / "benches" / "harness.spice").read_text(), re.M).group(0)
-    return line, {name: value(number) for name, number in re.findall(r"(\w+)=(\S+)", line)}
+value = clocks.value
+timing = clocks.timing
 
 
 def longest_deck(include):
@@ -98,3 +89,5 @@ def test_repeating_pulse_sources_are_caught(tmp_path):
 def test_a_missing_harness_line_fails(tmp_path):
     with pytest.raises(ValueError):
         longest_deck("no_such_clocks.spice")
+    with pytest.raises(ValueError):
+        clocks.value("3.152q")

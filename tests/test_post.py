@@ -330,7 +330,7 @@ def test_trim_noise_changes_only_in_the_gaps_of_decision_cycles():
     numbers = [float(value) for value in line[line.index("pwl(") + 4:-1].split()]
     times, levels = numbers[0::2], numbers[1::2]
     assert times == sorted(times)
-    period = trim.PERIOD
+    period = trim.clocks.timing()[1]["period"]
     # every corner lies in a non-overlap gap: 3.052 to 3.152 us or 6.148 to 6.248 us into the cycle
     for time in times[1:]:
         phase = time % period
