@@ -98,6 +98,11 @@ The CPU time by bench below is the user and system time of every ngspice process
 
 The logic bench (Icarus) and the flow bench (OpenROAD) run no ngspice and are in the total only.
 
+The same run on a fresh clone of f0c4752, which changes only how the scripts read the clock timing, gave
+every figure of `values.csv` identically and passed (SIGNOFF PASS for both) in 1228 s and 147.2 CPU minutes
+(144.0 in ngspice, 104.9 of them in the trim Monte Carlo), so the CPU time of the same decks varied by about a
+fifth between the two runs on this machine.
+
 ## Model, logic and flow
 
 `rtl/sense_model.sv` is a real-number model of the sensor, the charge amplifier cycle by cycle, the gain and
