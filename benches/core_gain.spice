@@ -6,7 +6,7 @@ eisfall-sense core_gain: open-loop DC gain of ota_core against differential outp
 vsupply vdd 0 {vdd}
 vground vss 0 0
 ibias vdd ibias 5u
-xbias ibias vbp vbpc vbnc vbn vbcm vcm vdd vss bias
+xbias ibias vbp vbpc vbnc vbn vbcm vcm vicm vdd vss bias
 
 * CORE IN P2
 vp1 p1 0 0

@@ -21,7 +21,7 @@ eisfall-sense core_loop: loop gains of the drawn OTA core in the macro's feedbac
 xsensor rdrv sp sn vss sensor accel={accel} imbalance={imbalance}
 xdecap vdd vss decap
 xclock p1 p2 p1i p1b p2i p2b drv drvb clk_cmp vdd vss clockgen
-xbias ibias vbp vbpc vbnc vbn vbcm vcm vdd vss bias
+xbias ibias vbp vbpc vbnc vbn vbcm vcm vicm vdd vss bias
 xcore gn gp xp xn outp outn cmctl vbp vbpc vbnc vbn vcm vbcm p1i p1b p2i p2b vdd vss ota_core
 xfront sp sn sump sumn gp gn outp outn rdrv vcm p1i p1b drv drvb vdd vss frontend
 xgain sump sumn outp outn vcm gain4 gain3 gain2 gain1 gain0 vdd vss gain_array

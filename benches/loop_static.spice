@@ -1,4 +1,4 @@
-eisfall-sense loop, held: operating point, then the differential, common-mode and gain-booster loop gains
+eisfall-sense loop, held: operating point, then the differential, common-mode, gain-booster and ICMFB loop gains
 .control
 set num_threads=1
 
@@ -11,7 +11,7 @@ reset
 * Each switch is closed by its model's off resistance, so that no switch changes state while .op steps its
 * sources (closed by their control, the full-scale P2 .op at slow stopped at shold_gp).
 altermod hold_switch roff=1
-foreach hold gp gn sp sn cm
+foreach hold gp gn sp sn cm icm
   alter lhold_{$hold} = 1e9
 end
 alter vp1 dc = $p1_level
@@ -21,6 +21,7 @@ alter vlevel_gn dc = $level_gn
 alter vlevel_sp dc = $level_sp
 alter vlevel_sn dc = $level_sn
 alter vlevel_cm dc = $level_cm
+alter vlevel_icm dc = $level_icm
 
 op
 let cm_op = v(outp)/2 + v(outn)/2
@@ -63,5 +64,15 @@ foreach side n p
   wrdata $out_dir/loop_{$phase}_b{$side}_i.txt v(booster_drive_{$side}) v(booster_load_{$side}) i(vbreak_{$side})
   alter ibreak_{$side} ac = 0
 end
+
+* INPUT COMMON-MODE FEEDBACK
+alter vprobe_icm ac = 1
+ac dec 20 100 1G
+wrdata $out_dir/loop_{$phase}_icm_v.txt v(xicm) v(icm_drive) i(vprobe_icm)
+alter vprobe_icm ac = 0
+alter iprobe_icm ac = 1
+ac dec 20 100 1G
+wrdata $out_dir/loop_{$phase}_icm_i.txt v(xicm) v(icm_drive) i(vprobe_icm)
+alter iprobe_icm ac = 0
 .endc
 .end

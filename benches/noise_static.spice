@@ -9,7 +9,7 @@ reset
 
 * HOLDS
 altermod hold_switch roff=1
-foreach hold gp gn sp sn cm
+foreach hold gp gn sp sn cm icm
   alter lhold_{$hold} = 1e9
 end
 alter vp1 dc = $p1_level
@@ -19,6 +19,7 @@ alter vlevel_gn dc = $level_gn
 alter vlevel_sp dc = $level_sp
 alter vlevel_sn dc = $level_sn
 alter vlevel_cm dc = $level_cm
+alter vlevel_icm dc = $level_icm
 
 * .noise saves nothing under a save list, so the list is cleared
 delete all

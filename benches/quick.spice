@@ -13,7 +13,7 @@ eisfall-sense quick: whole circuit at -5, 0 and +5 G at the corner's gain code
 
 .control
 set num_threads=1
-save outp outn vdd xdut.clk_cmp gain_code mim_ratio
+save outp outn vdd xdut.clk_cmp gain_code mim_ratio xdut.sump xdut.sumn xdut.icm_drive
 set labels = ( m5 z p5 )
 set index = 1
 foreach accel -5 0 5
@@ -33,6 +33,15 @@ foreach accel -5 0 5
   let kick = vafter - vbefore
   echo "vout_$labels[$index] = $&vout"
   echo "kick_$labels[$index] = $&kick"
+
+  * summing nodes' common mode at the end of P2 against its level at the end of P1
+  let sum_cm = (v(xdut.sump) + v(xdut.sumn))/2
+  meas tran sum_p1 find sum_cm at=15.54u
+  meas tran sum_p2 find sum_cm at=18.636u
+  meas tran drive_p2 find v(xdut.icm_drive) at=18.636u
+  let sum_shift = sum_p2 - sum_p1
+  echo "sum_shift_$labels[$index] = $&sum_shift"
+  echo "icm_drive_$labels[$index] = $&drive_p2"
   meas tran corner_code find v(gain_code) at=0
   meas tran corner_mim find v(mim_ratio) at=0
 

@@ -83,6 +83,7 @@ BREAKS = [   # label, file stem, columns, combine, worst figure
     ("cm", "cm", 6, mode_combine("cm"), "cm_pm_deg"),
     ("booster_n", "bn", 3, tuple, "booster_pm_deg"),
     ("booster_p", "bp", 3, tuple, "booster_pm_deg"),
+    ("icmfb", "icm", 3, tuple, "icmfb_pm_deg"),
 ]
 LOOP_STATES = {"z": ("p1", "p2"), "p5": ("p2",), "m5": ("p2",)}
 LOOP_SUFFIX = {"z": "", "p5": "_p5", "m5": "_m5"}
@@ -97,7 +98,7 @@ def loop_names(state):
 def loop(values, folders):
     """Margins of every loop in every state that was run, and the worst of each kind."""
     figures = {}
-    worst = {"pm_deg": [], "cm_pm_deg": [], "booster_pm_deg": []}
+    worst = {"pm_deg": [], "cm_pm_deg": [], "booster_pm_deg": [], "icmfb_pm_deg": []}
     for state, phases in LOOP_STATES.items():
         for phase in phases:
             for label, stem, columns, combine, name in BREAKS:

@@ -2,7 +2,7 @@ from sense import measure, runs
 
 PHASE_ENDS = {"p1": 15.54e-6, "p2": 18.636e-6}     # ends of P1 and P2 in the third cycle
 SWITCHES = {"p1": (1, 0), "p2": (0, 1)}             # vp1, vp2 in the static phase
-LEVELS = ("level_gp", "level_gn", "level_sp", "level_sn", "level_cm")
+LEVELS = ("level_gp", "level_gn", "level_sp", "level_sn", "level_cm", "level_icm")
 
 # With nodesets, .op on the KLU solver stopped with "out of memory" at once, and ngspice's .noise does not run
 # on KLU, so the held decks take Sparse. Some nodes of the static phases touch only capacitors and open
@@ -28,6 +28,7 @@ def settled(state):
         "level_sp": state["sump"] - state["vcm"],
         "level_sn": state["sumn"] - state["vcm"],
         "level_cm": state["cmctl"] - cm + state["vcm"] - state["vbcm"],
+        "level_icm": state["icm_sense"] - state["icm_drive"],
         "cm_tran": cm,
         "g_tran": (state["gp"] + state["gn"]) / 2,
         "vout_tran": state["outp"] - state["outn"],
