@@ -15,6 +15,11 @@ ibias vdd ibias 5u
 
 * CLOCKS
 * Unit-level phases p1_unit and p2_unit come from the clock include; the levels follow the supply.
+* The 10 aF on each unit phase changes no voltage, since an ideal source drives it, but its charge lets the
+* truncation-error control see every clock corner: without it a whole deck at fast crawled at picosecond steps
+* just after a P1 fall or a P2 rise (design notes, 'Steps after a clock edge').
+cp1_unit p1_unit 0 10a
+cp2_unit p2_unit 0 10a
 bp1 p1_source 0 v = v(vdd_source)*v(p1_unit)
 bp2 p2_source 0 v = v(vdd_source)*v(p2_unit)
 rp1 p1_source p1 100

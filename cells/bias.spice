@@ -39,17 +39,17 @@ xpcl pmid vbpc vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xpcd vbpc vbpc pmid vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; OTA cascode density
 
 * VCM DIVIDER
-* 20 equal rhigh units, 7 below VCM and 12 below the ICMFB reference, whose gate draws nothing. The decoupling
+* 20 equal rhigh units, 7 below VCM and 14 below the ICMFB reference, whose gate draws nothing. The decoupling
 * is split in the same ratio to vdd and vss, so VCM follows a supply ramp at once.
 xr1 vdd d1 vss rhigh w=0.5u l=20u ; 59 k, 1 uA in the string
 xr2 d1 d2 vss rhigh w=0.5u l=20u
 xr3 d2 d3 vss rhigh w=0.5u l=20u
 xr4 d3 d4 vss rhigh w=0.5u l=20u
 xr5 d4 d5 vss rhigh w=0.5u l=20u
-xr6 d5 d6 vss rhigh w=0.5u l=20u
-xr7 d6 d7 vss rhigh w=0.5u l=20u
-xr8 d7 vicm vss rhigh w=0.5u l=20u
-xr9 vicm d9 vss rhigh w=0.5u l=20u
+xr6 d5 vicm vss rhigh w=0.5u l=20u
+xr7 vicm d7 vss rhigh w=0.5u l=20u
+xr8 d7 d8 vss rhigh w=0.5u l=20u
+xr9 d8 d9 vss rhigh w=0.5u l=20u
 xr10 d9 d10 vss rhigh w=0.5u l=20u
 xr11 d10 d11 vss rhigh w=0.5u l=20u
 xr12 d11 d12 vss rhigh w=0.5u l=20u
