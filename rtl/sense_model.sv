@@ -26,6 +26,8 @@ module sense_model #(
     parameter real C_GATE      = 0.4e-12,    // input pair gate, estimated from its area
     parameter real C_TRIM_UNIT = 2.544e-15,
     parameter real C_WIRE      = 75e-15,     // stator and summing-node routing
+    parameter real C_CORRECTION = 0.4998e-12, // ICMFB correction capacitor, to the drive node
+    parameter real C_SENSE     = 39.8e-15,   // ICMFB sense capacitor, to the sense node
 
     // AMPLIFIER
     parameter real SWING       = 0.3216,     // full-scale differential output of the gain table
@@ -40,6 +42,10 @@ module sense_model #(
     parameter real OUTPUT_OFFSET = 0.0,      // OTA offset at the output, stored in P1
     parameter real OFFSET_CHARGE = 0.0,      // injection and drive mismatch into SUMN against SUMP, C
     parameter real NOISE_RMS     = 0.36e-3,  // differential output noise per sample
+
+    // INPUT COMMON-MODE FEEDBACK
+    parameter real ICMFB_GAIN    = 300.0,    // amplifier DC gain, sense to drive
+    parameter real SENSE_NODE    = 10e-15,   // sense node's own gate, switch and wire capacitance, estimated
     parameter int  SEED          = 1,
 
     // COMPARATOR
@@ -113,7 +119,7 @@ module sense_model #(
     // ONE CYCLE
     always @(posedge clk) begin
         real force_v, step_s, feedback, parked, series, total_n, total_p, charge_n, charge_p;
-        real vdiff, coupling, share_n, share_p, settled, noise;
+        real vdiff, coupling, correction, sense_share, loop, common, residual, settled, noise;
         int k;
 
         #(DECISION_NS);
@@ -135,27 +141,40 @@ module sense_model #(
         c2 = PLATE / (GAP_UM + displacement) + PLATE / (FAR_UM - displacement) - imbalance / 2.0;
 
         // Summing nodes
-        // Every unit of the gain array is on SUM at every code, so the totals do not depend on it.
+        // Every unit of the gain array is on SUM at every code, so the totals do not depend on it. A parked
+        // unit's plate sits on the ICMFB's drive node, beside the correction capacitor.
         feedback = C_FIXED + gain * C_GAIN_UNIT;
         parked   = (GAIN_TOP - gain) * C_GAIN_UNIT;
         series   = C_DS * C_GATE / (C_DS + C_GATE);
-        total_n  = c1 + PAD + C_WIRE + C_REF + feedback + parked + series + TRIM_ON_SUM * C_TRIM_UNIT;
-        total_p  = c2 + PAD + C_WIRE + C_REF + feedback + parked + series + TRIM_ON_SUM * C_TRIM_UNIT;
+        total_n  = c1 + PAD + C_WIRE + C_REF + feedback + parked + series + TRIM_ON_SUM * C_TRIM_UNIT
+                   + C_CORRECTION + C_SENSE;
+        total_p  = c2 + PAD + C_WIRE + C_REF + feedback + parked + series + TRIM_ON_SUM * C_TRIM_UNIT
+                   + C_CORRECTION + C_SENSE;
 
         // P2 charge: rotor up, C_R down, trim and centre up, balance down
         charge_n = VDD * (c1 - C_REF) + OFFSET_CHARGE / 2.0;
         charge_p = VDD * (c2 - C_REF + (int'(trim) - TRIM_MID) * C_TRIM_UNIT) - OFFSET_CHARGE / 2.0;
 
+        // Common mode of the summing nodes
+        // The CMFB holds the output common mode, so each output moves by half of vdiff. Alone, the summing
+        // nodes' common mode would take the common charge; the ICMFB returns all but 1/(1 + loop) of it
+        // through the correction and parked capacitors, seen through the sense capacitors' divider.
+        common      = (charge_n + charge_p) / (total_n + total_p);
+        correction  = C_CORRECTION + parked;
+        sense_share = 2.0 * C_SENSE / (2.0 * C_SENSE + SENSE_NODE);
+        loop        = ICMFB_GAIN * sense_share * correction / ((total_n + total_p) / 2.0);
+        residual    = common / (1.0 + loop);
+
         // Transfer with finite gain
-        // The CMFB holds the output common mode, so each output moves by half of vdiff and the summing
-        // nodes' common mode takes the common charge. G follows SUM through C_DS against the gate.
+        // With both summing nodes at residual plus and minus half their difference, the charge balance of
+        // each node gives feedback*vdiff = charge_n - charge_p - residual*(total_n - total_p) - difference
+        // times the mean total. G follows SUM through C_DS against the gate.
         coupling = C_DS / (C_DS + C_GATE);
-        share_n  = charge_n / total_n;
-        share_p  = charge_p / total_p;
         vdiff    = 0.0;
         for (k = 0; k < ITERATIONS; k++)
-            vdiff = (share_n - share_p - (input_for(OUTPUT_OFFSET + vdiff) - input_for(OUTPUT_OFFSET)) / coupling)
-                    / (feedback / 2.0 * (1.0 / total_n + 1.0 / total_p));
+            vdiff = (charge_n - charge_p - residual * (total_n - total_p)
+                     - (input_for(OUTPUT_OFFSET + vdiff) - input_for(OUTPUT_OFFSET)) / coupling * (total_n + total_p) / 2.0)
+                    / feedback;
 
         // Settling, offset and noise
         settled = vdiff * (1.0 - $exp(-TRANSFER_NS / SETTLE_TAU_NS));

@@ -25,6 +25,11 @@ def core_gain(header, netlist, directory):
     return modelling.gain_table(values), values["cmctl_z"]
 
 
+def icmfb_gain(header, netlist, directory):
+    deck = runs.compose(Path("benches/icmfb_gain.spice").read_text(), header, netlist)
+    return 10 ** (measure.read_values(runs.run(deck, directory, "icmfb_gain"), ["icmfb_gain_db"])["icmfb_gain_db"] / 20)
+
+
 def p2_step(header, netlist, directory, code, cmctl):
     body, codes = CODE_LINE.subn(f".param gain={code}", Path("benches/p2_step.spice").read_text())
     if codes != 1:
@@ -70,6 +75,7 @@ def main():
     # BLOCK RUNS
     caps = modelling.summing_node_caps(Path(netlist).read_text(), mim_ratio * modelling.MIM_AREA_TYPICAL, temp)
     gains, cmctl = core_gain(header, netlist, directory)
+    icm_gain = icmfb_gain(header, netlist, directory)
     step = p2_step(header, netlist, directory, code, cmctl)
     final = step["vfinal_p5"]
     tail = [(at * 1e-6, step[f"vtail{k + 1}_p5"]) for k, at in enumerate(TAIL_US)]
@@ -86,11 +92,13 @@ def main():
         "C_GATE": GATE_CAP,
         "SWING": SHARE_OF_SUPPLY * vdd,
         "SETTLE_TAU_NS": tau * 1e9,
+        "ICMFB_GAIN": icm_gain,
         "OUTPUT_OFFSET": step["vreset_z"],
         "OFFSET_CHARGE": feedback * (step["vend_z"] - step["vreset_z"]) / (1 - settle_share),
     })
     total = (measure.plate_caps(0.0)[0] + PAD + caps["C_WIRE"] + caps["C_REF"] + caps["C_FIXED"] + 31 * caps["C_GAIN_UNIT"]
-             + caps["C_DS"] * GATE_CAP / (caps["C_DS"] + GATE_CAP) + modelling.TRIM_UNITS_ON_SUM * caps["C_TRIM_UNIT"])
+             + caps["C_DS"] * GATE_CAP / (caps["C_DS"] + GATE_CAP) + modelling.TRIM_UNITS_ON_SUM * caps["C_TRIM_UNIT"]
+             + caps["C_CORRECTION"] + caps["C_SENSE"])
     noise_rms = modelling.kt_over_c_noise(temp, caps["C_DS"] + GATE_CAP, feedback / total)
 
     # MODEL
@@ -113,6 +121,7 @@ def main():
     print(f"feedback_pf = {feedback * 1e12:.6g}")
     print(f"gain_db = {gains['GAIN_DB_000']:.6g}")
     print(f"gain_db_full_scale = {gains['GAIN_DB_100']:.6g}")
+    print(f"icmfb_gain = {icm_gain:.6g}")
     print(f"settle_tau_ns = {tau * 1e9:.6g}")
     print(f"sens_model_mv_v_g = {sens_model:.6g}")
     print(f"sens_circuit_mv_v_g = {sens_circuit:.6g}")

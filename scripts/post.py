@@ -50,22 +50,26 @@ def startup(values, vdd):
     return {"cycles": measure.startup_cycles(levels, VCM_SHARE * vdd)}
 
 
-def injection_margin(directory, stem, columns, combine):
+def injection_margin(directory, stem, columns, combine, lowest=0.0):
     """Phase margin and unity-gain frequency at one break, from its voltage and its current injection.
 
-    combine turns a row's vectors into the drive-side voltage, the load-side voltage and the probe current."""
+    combine turns a row's vectors into the drive-side voltage, the load-side voltage and the probe current;
+    rows below the frequency lowest are left out."""
     runs = {injection: measure.read_wrdata((directory / f"{stem}_{injection}.txt").read_text(), columns)
             for injection in ("v", "i")}
     freqs = [row[0] for row in runs["v"]]
     if freqs != [row[0] for row in runs["i"]]:
         raise ValueError(f"{stem}: the two injections ran at different frequencies")
-    tv, ti = [], []
-    for (_, v), (_, i) in zip(runs["v"], runs["i"]):
+    tv, ti, kept = [], [], []
+    for (freq, v), (_, i) in zip(runs["v"], runs["i"]):
+        if freq < lowest:
+            continue
+        kept.append(freq)
         drive, load, _ = combine(v)
         _, _, probe = combine(i)
         tv.append(-drive / load)
         ti.append(-probe / (probe + 1))
-    return measure.phase_margin(freqs, measure.middlebrook(tv, ti))
+    return measure.phase_margin(kept, measure.middlebrook(tv, ti))
 
 
 def mode_combine(mode):
@@ -78,12 +82,14 @@ def mode_combine(mode):
     return combine
 
 
-BREAKS = [   # label, file stem, columns, combine, worst figure
-    ("dm", "dm", 6, mode_combine("dm"), "pm_deg"),
-    ("cm", "cm", 6, mode_combine("cm"), "cm_pm_deg"),
-    ("booster_n", "bn", 3, tuple, "booster_pm_deg"),
-    ("booster_p", "bp", 3, tuple, "booster_pm_deg"),
-    ("icmfb", "icm", 3, tuple, "icmfb_pm_deg"),
+# The ICMFB's loop runs through SUM, which the bench's 1 kH holds tie to VCM below about 2 kHz (against some
+# 8 pF), so that loop is read from 5 kHz up; at 100 Hz its return is the holds', not its own.
+BREAKS = [   # label, file stem, columns, combine, worst figure, lowest frequency read
+    ("dm", "dm", 6, mode_combine("dm"), "pm_deg", 0.0),
+    ("cm", "cm", 6, mode_combine("cm"), "cm_pm_deg", 0.0),
+    ("booster_n", "bn", 3, tuple, "booster_pm_deg", 0.0),
+    ("booster_p", "bp", 3, tuple, "booster_pm_deg", 0.0),
+    ("icmfb", "icm", 3, tuple, "icmfb_pm_deg", 5e3),
 ]
 LOOP_STATES = {"z": ("p1", "p2"), "p5": ("p2",), "m5": ("p2",)}
 LOOP_SUFFIX = {"z": "", "p5": "_p5", "m5": "_m5"}
@@ -101,8 +107,8 @@ def loop(values, folders):
     worst = {"pm_deg": [], "cm_pm_deg": [], "booster_pm_deg": [], "icmfb_pm_deg": []}
     for state, phases in LOOP_STATES.items():
         for phase in phases:
-            for label, stem, columns, combine, name in BREAKS:
-                margin, unity = injection_margin(folders[state], f"loop_{phase}_{stem}", columns, combine)
+            for label, stem, columns, combine, name, lowest in BREAKS:
+                margin, unity = injection_margin(folders[state], f"loop_{phase}_{stem}", columns, combine, lowest)
                 figures[f"{label}_pm_{phase}{LOOP_SUFFIX[state]}"] = margin
                 figures[f"{label}_ugf_mhz_{phase}{LOOP_SUFFIX[state]}"] = unity / 1e6
                 worst[name].append(margin)

@@ -11,7 +11,7 @@ from sense import measure, modelling  # noqa: E402
 
 
 def cells_text():
-    return "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in ("frontend", "gain_array", "trim_array"))
+    return "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in ("frontend", "gain_array", "trim_array", "icmfb"))
 
 
 # CAPACITORS
@@ -32,6 +32,8 @@ def test_summing_node_caps_of_the_cells():
     assert caps["C_GAIN_UNIT"] == pytest.approx(21.694e-15, rel=1e-4)
     assert caps["C_TRIM_UNIT"] == pytest.approx(2.544e-15, rel=1e-3)
     assert caps["C_WIRE"] == pytest.approx(75e-15, rel=1e-9)
+    assert caps["C_CORRECTION"] == pytest.approx(0.4998e-12, rel=1e-3)
+    assert caps["C_SENSE"] == pytest.approx(39.8e-15, rel=1e-3)
 
 
 def test_summing_node_caps_follow_the_mim_corner():
@@ -183,11 +185,16 @@ def test_model_sweep_matches_charge_equations(tmp_path):
     caps = modelling.summing_node_caps(cells_text(), 1.5e-15, 27)
     feedback = caps["C_FIXED"] + 16 * caps["C_GAIN_UNIT"]
     rest = (0.5e-12 + caps["C_WIRE"] + caps["C_REF"] + caps["C_FIXED"] + 31 * caps["C_GAIN_UNIT"]
-            + caps["C_DS"] * 0.4e-12 / (caps["C_DS"] + 0.4e-12) + 191 * caps["C_TRIM_UNIT"])
+            + caps["C_DS"] * 0.4e-12 / (caps["C_DS"] + 0.4e-12) + 191 * caps["C_TRIM_UNIT"]
+            + caps["C_CORRECTION"] + caps["C_SENSE"])
+    correction = caps["C_CORRECTION"] + 15 * caps["C_GAIN_UNIT"]
+    sense_share = 2 * caps["C_SENSE"] / (2 * caps["C_SENSE"] + 10e-15)
     for accel, difference, vout in points:
         c1, c2 = measure.plate_caps(accel)
         assert difference == pytest.approx(c1 - c2, rel=1e-6, abs=1e-20)
-        # the summing nodes' common mode takes the common charge and shortens the plates' step
-        common = 1.2 * ((c1 + c2) / 2 - caps["C_REF"]) / ((c1 + c2) / 2 + rest)
-        assert vout == pytest.approx((c1 - c2) * (1.2 - common) / feedback, rel=2e-3, abs=1e-6)
+        # the ICMFB leaves 1/(1 + loop) of the summing nodes' common-mode step, which shortens the plates' step
+        total = (c1 + c2) / 2 + rest
+        common = 1.2 * ((c1 + c2) / 2 - caps["C_REF"]) / total
+        residual = common / (1 + 300 * sense_share * correction / total)
+        assert vout == pytest.approx((c1 - c2) * (1.2 - residual) / feedback, rel=2e-3, abs=1e-6)
     assert measure.read_values(text, ["noise_rms_v"])["noise_rms_v"] == pytest.approx(0.36e-3, rel=0.15)

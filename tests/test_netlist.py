@@ -62,7 +62,7 @@ def test_held_deck_guesses_every_node_and_sets_the_levels():
     template = (ROOT / "benches" / "loop.spice").read_text()
     static = (ROOT / "benches" / "loop_static.spice").read_text()
     state = {"outp": 0.5, "outn": 0.3, "gp": 0.45, "gn": 0.35, "sump": 0.41, "sumn": 0.39, "vcm": 0.4,
-             "vbcm": 0.2, "cmctl": 0.25, "xdut.xcomp.q": 1.2}
+             "vbcm": 0.2, "cmctl": 0.25, "icm_sense": 0.85, "icm_drive": 0.62, "xdut.xcomp.q": 1.2}
     deck = held.held_deck(template, static, state, "p2", Path("/runs/p5"))
     assert ".nodeset v(xdut.xcomp.q)=1.2\n" in deck and ".nodeset v(outp)=0.5\n" in deck
     assert "set p1_level = 0\nset p2_level = 1\n" in deck and "set out_dir = /runs/p5\n" in deck
@@ -70,6 +70,8 @@ def test_held_deck_guesses_every_node_and_sets_the_levels():
     assert "set level_gp = -0.05\n" in deck and "set level_gn = 0.05\n" in deck
     assert "set level_sp = 0.01\n" in deck and "set level_sn = -0.01\n" in deck
     assert "set level_cm = 0.05\n" in deck
+    # the ICMFB's sense node less its drive
+    assert "set level_icm = 0.23\n" in deck
     assert deck.count(".control") == 1 and "tran 50n" not in deck and "\nop\n" in deck
     assert deck.count(held.SOLVER) == 1 and deck.count("rshunt=1e11") == 1
     bare, guess = (change(deck) for _, change in held.REPEATS)

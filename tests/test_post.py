@@ -92,7 +92,7 @@ def write_states(root, worse):
     for state, phases in post.LOOP_STATES.items():
         folders[state] = root / state
         for phase in phases:
-            for kind, sign in (("dm", -1), ("cm", 1), ("bn", None), ("bp", None)):
+            for kind, sign in (("dm", -1), ("cm", 1), ("bn", None), ("bp", None), ("icm", None)):
                 gain = WIDE if (state, phase, kind) in worse else NARROW
                 write_break(folders[state], f"loop_{phase}_{kind}", gain, sign)
     return folders
@@ -113,12 +113,14 @@ def held_values(shift=None):
     ({("m5", "p2", "cm")}, "cm_pm_deg", "cm_pm_p2_m5"),
     ({("z", "p1", "bn")}, "booster_pm_deg", "booster_n_pm_p1"),
     ({("m5", "p2", "bp")}, "booster_pm_deg", "booster_p_pm_p2_m5"),
+    ({("z", "p1", "icm")}, "icmfb_pm_deg", "icmfb_pm_p1"),
+    ({("p5", "p2", "icm")}, "icmfb_pm_deg", "icmfb_pm_p2_p5"),
 ])
 def test_loop_figures_pick_the_lowest_margin(tmp_path, worse, name, picked):
     figures = post.loop(held_values(), write_states(tmp_path, worse))
     assert figures[name] == pytest.approx(figures[picked])
     assert 50 < figures[name] < 54
-    others = [key for key in ("pm_deg", "cm_pm_deg", "booster_pm_deg") if key != name]
+    others = [key for key in ("pm_deg", "cm_pm_deg", "booster_pm_deg", "icmfb_pm_deg") if key != name]
     assert all(71 < figures[key] < 74 for key in others)
 
 
@@ -131,6 +133,18 @@ def test_loop_booster_sign_and_files(tmp_path):
     folders = write_states(tmp_path / "again", set())
     (folders["p5"] / "loop_p2_bp_i.txt").unlink()
     with pytest.raises(OSError):
+        post.loop(held_values(), folders)
+
+
+def test_icmfb_break_is_read_from_5_khz(tmp_path):
+    # below 5 kHz the bench's holds close the ICMFB's loop, so a positive return there is not read for it
+    held_low = [(f, -t if f < 5e3 else t) for f, t in NARROW]
+    folders = write_states(tmp_path, set())
+    write_break(folders["z"], "loop_p2_icm", held_low)
+    assert 71 < post.loop(held_values(), folders)["icmfb_pm_deg"] < 74
+    # the same low-frequency return on the amplifier's own loop fails
+    write_break(folders["z"], "loop_p2_dm", held_low, -1)
+    with pytest.raises(ValueError):
         post.loop(held_values(), folders)
 
 

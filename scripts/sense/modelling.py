@@ -115,12 +115,13 @@ def side_caps(cells, side, area_per_um2, temp_c):
     other = {"n": "p", "p": "n"}[side]
     summing = f"sum{side}"
     stator = f"s{other}"      # SP reaches SUMN and SN reaches SUMP
-    for cell in ("frontend", "gain_array", "trim_array"):
+    for cell in ("frontend", "gain_array", "trim_array", "icmfb"):
         if cell not in cells:
             raise ValueError(f"netlist has no {cell}")
     front = capacitors(cells["frontend"], area_per_um2, temp_c)
     gain = capacitors(cells["gain_array"], area_per_um2, temp_c)
     trim = capacitors(cells["trim_array"], area_per_um2, temp_c)
+    icm = capacitors(cells["icmfb"], area_per_um2, temp_c)
     wires = (between(front, stator, "vss", "wire") + between(front, summing, "vss", "wire")
              + between(gain, summing, "vss", "wire") + between(trim, summing, "vss", "wire"))
     if not wires:
@@ -131,6 +132,8 @@ def side_caps(cells, side, area_per_um2, temp_c):
         "C_FIXED": single(gain, summing, f"out{side}", "gain_array"),
         "C_GAIN_UNIT": binary_unit(gain, summing, f"plate_{side}", GAIN_BITS, "gain_array"),
         "C_WIRE": sum(wires),
+        "C_CORRECTION": single(icm, summing, "drive", "icmfb"),
+        "C_SENSE": single(icm, "sense", summing, "icmfb"),
     }
     return values, trim
 
