@@ -18,16 +18,23 @@ set num_threads=1
 alterparam imbalance=1f
 reset
 
-save outp outn
+save outp outn xdut.sump xdut.sumn
 tran 50n 156.25u
 let vcm_out = (v(outp) + v(outn))/2
+let sum_cm = (v(xdut.sump) + v(xdut.sumn))/2
 
-* common mode at the end of each P2, 25 cycles
+* common mode at the end of each P2, 25 cycles, and the summing nodes' common mode against its level at the
+* end of the P1 before, which the ICMFB holds
 let cycle = 0
 while cycle < 25
   let at = cycle*6.25u + 6.136u
+  let at_p1 = cycle*6.25u + 3.04u
   meas tran cm find vcm_out at=$&at
+  meas tran sum_p1 find sum_cm at=$&at_p1
+  meas tran sum_p2 find sum_cm at=$&at
+  let sum_shift = sum_p2 - sum_p1
   echo "cm_c$&cycle = $&cm"
+  echo "sum_shift_c$&cycle = $&sum_shift"
   let cycle = cycle + 1
 end
 .endc

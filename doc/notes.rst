@@ -55,13 +55,13 @@ one that the plain decks compute from the MIM corner, and the array's relation p
 0.9 % of sensitivity. At slow, codes 8 and 9 lie 0.47 % and 0.49 % from the target, so a small change in the
 circuit can move the search to 9, which the gain_code_agreement row still allows.
 
-Computed gain code three and four codes off
-  The code taken from the MIM ratio by the array's relation alone was 6 at slow and 28 at fast, while the
-  search found 8 and 25. C_R is on-chip MIM and the sensor is not, so at the MIM corners the two charges on
-  each summing node no longer cancel, and the nodes' common mode steps by -29.8 mV (wcs) and +34.0 mV (bcs)
-  in P2. The plates then see a rotor step larger or smaller than Vdd by that much. benches/gain_code.spice
-  includes this plate step, with the summing nodes' common-mode capacitance fitted to those two steps
-  (2.9 pF + 5.4 pF times the MIM ratio), and computes 8 and 25.
+Computed gain code and the plate step
+  C_R is on-chip MIM and the sensor is not, so at the MIM corners the two charges on each summing node no
+  longer cancel. Before the ICMFB the nodes' common mode stepped by -29.8 mV (wcs) and +34.0 mV (bcs) in P2,
+  the plates saw a rotor step larger or smaller than Vdd by that much, and the search found codes 8 and 25
+  where the array's relation alone gives 6 and 28; benches/gain_code.spice then carried a fitted plate-step
+  term. The ICMFB now holds that common mode within 2.5 mV of its P1 level (entry "Input common-mode
+  feedback"), so benches/gain_code.spice takes the array's relation alone: code 6 at slow and 28 at fast.
 
 Search runs that had not settled
   On the slow and fast processes at 27 C and 1.2 V the plain decks' cmctl start is about 40 mV off, and the
@@ -116,6 +116,21 @@ Simulation step
   A 2 ns step limit took 12 s of CPU per clock cycle. Every deck runs with a 50 ns limit, and the solver still
   places points at every edge (quick deck at slow with 16 seeds: outputs within 2.3 uV of a 20 ns limit and
   18 % less CPU time).
+
+Steps after a clock edge
+  With the ICMFB in place, the quick deck at fast crawled: ngspice cut its step by eight again and again at
+  1 to 10 ps, 1 to 3 ns after a P1 fall or a P2 rise, and a deck of one acceleration did not reach 7 us in 10
+  CPU minutes. The crawl was not the ICMFB's: the same deck without the ICMFB but with the gain array parked
+  on an ideal source at 0.35 Vdd in place of VCM crawled too, while the committed deck ran through in 16 s.
+  Runs of 60 to 90 s each of that crawling deck with 10 aF added on groups of nodes found the group: on the
+  unit-level clock sources p1_unit and p2_unit alone it ran through in 26 s, and on the bench's source
+  nodes, the clock generator's outputs, the summing and output nodes, the bias nodes, the sensor or the
+  trim, gain or comparator cells it still crawled (eight groups). Those two nodes are driven by ideal
+  sources, so the capacitors change no voltage; their charge makes the truncation-error control see every
+  corner of the clock ramps, which otherwise only breakpoints mark. A 20 ns step limit also ran the deck
+  through (21 s). benches/harness.spice carries the two 10 aF capacitors, and the quick deck with the
+  ICMFB ran at all three corners in 65 to 80 s of CPU. ``make robustness`` was not run again after this
+  change; the count of stopped and crawling decks is the CI run's.
 
 Comparator at an exact balance
   At 0 G without mismatch the StrongARM's inputs were equal to 0.1 mV, and a start-up run stopped as its
@@ -252,6 +267,55 @@ Noise breakdown of the extracted core
   the schematic, for a reason not found. The bench prints the ratio (parts_p1_pct, parts_p2_pct) and fails
   only past 20 %.
 
+Input common-mode feedback
+--------------------------
+
+cells/icmfb.spice holds SUM's common mode in P2. Two 40 fF capacitors from SUMP and SUMN give a sense node;
+a symmetrical OTA compares it with a 0.7 Vdd tap of the VCM divider and drives a node that carries a
+0.5 pF correction capacitor into each summing node and the parked units of the gain array. In P1 the sense
+node is tied to the drive, so the amplifier autozeroes and the drive starts every P2 at the tap plus the
+amplifier's offset. Figures below are signoff sim runs on d154ac2 (schematic) unless named.
+
+Drive range against noise
+  Any capacitance on SUM lowers the amplifier's feedback factor: the first cut's 0.64 pF a side raised the
+  noise at tt from 20.28 to 21.41 uG/rtHz, about 1.8 uG/rtHz per pF, so the 1 uG/rtHz budget allows about
+  0.54 pF. The correction must cover the common charge of a 10 % MIM shift plus the sensor's full-scale
+  step: the drive falls by up to 0.65 V at fast (MIM bcs, 1.32 V, +5 G) and rises by 0.2 V at slow (MIM wcs,
+  1.08 V, 0 G). With 0.5 pF and the parked units on the drive, and the reference at 0.7 Vdd, the drive spans
+  0.25 to 0.95 V. The noise at tt is 21.23 uG/rtHz, 0.95 above the CI run of f0c4752.
+
+Loop gain at the ends of the range
+  The residual is the common-mode step over (1 + loop gain), and the loop gain is the amplifier's gain times
+  about 0.065 (sense divider times the drive's share of SUM). The first cut's uncascoded NMOS sink had a gain
+  of 30 (the kit's NMOS gives 1.4 Mohm at 1 uA and 2 um) and a 0.6 Vdd reference put the drive near 0.3 V at
+  fast, so it saturated there with 3.5 mV left. The sink is now a self-biased cascode (280 kohm, wide
+  cascodes) and the PMOS mirrors are 4 um long: the gain is above 300 from 0.3 to 0.9 V at tt and fast, and
+  falls to about 35 at 0.95 V at slow, where the residual is still 1.0 mV. The worst residual is 2.42 mV at
+  fast and +5 G, with the drive at 0.25 V.
+
+Autozero loop margin
+  In P1 the amplifier is in unity feedback, and with 1:4 mirrors of 16 um by 4 um PMOS its margin was 33 deg
+  at 3.3 MHz in the loop bench at tt: the PMOS mirror's gates and the cascode's 280 kohm against its gates
+  put poles near 2.4 and 5.7 MHz. A 0.5 pF bypass across the resistor, narrower PMOS mirrors and a 4 pF
+  capacitor that joins the drive in P1 only bring the crossover to 1.3 to 1.5 MHz: 69.7 deg at fast, 73.8
+  at tt and 79.3 at slow. In P2 the loop crosses at about 0.4 MHz with 86 to 92 deg, and the common mode
+  settles within a P2 with a time constant near 0.4 us.
+
+Power
+  With a 1 uA tail the ICMFB drew 5.14 uW at tt and 6.32 uW at fast (its own supply, benches/icmfb_gain.spice).
+  The tail is 0.75 uA: 3.49 uW at tt, 4.43 uW at fast and 2.61 uW at slow.
+
+ICMFB loop in the held decks
+  In P2 the sense node and SUM float on capacitors, so below about 1 kHz the held deck's return on the
+  ICMFB's loop is set by the leakage and the 100 Gohm shunts that fix their DC levels: at 100 Hz its phase
+  led by 74 deg at tt and 106 deg at fast, and the loop bench failed at fast as "not negative feedback at the
+  lowest frequency". That loop is read from 5 kHz up (scripts/post.py); the other loops are read from 100 Hz.
+
+Offset of the first cut
+  The first cut's two correction capacitors were drawn with different sides, so the drive's swing returned
+  a differential charge: 6 to 11 mV of output offset. They are one size now, and the model reads both and
+  fails when they differ.
+
 Real-number model
 -----------------
 
@@ -264,10 +328,14 @@ the model's and the transistors' sensitivity and the model's nonlinearity at eac
 75b426d.
 
 Nonlinearity over the stretch row
-  The common charge on each summing node grows with x squared, so the nodes' common mode rises by about
-  0.6 % of Vdd at full scale and the plates see a shorter step. That term alone gives 0.22 % FS at tt, and
-  the model's own equations with SUM held give none. The stretch row stays unmet until the summing nodes'
-  common mode is held in P2.
+  The common charge on each summing node, Vdd*(C1 + C2 - 2*C_R), grows with x squared. With only the output
+  common mode held, SUM's common mode rose by about 0.6 % of Vdd at full scale, the plates saw a shorter
+  step, and since the two nodes' totals differ by C1 - C2 that gave 0.21 to 0.24 % FS of nonlinearity
+  (model, CI run of 75b426d), against none from the model's own equations with SUM held. The ICMFB now
+  returns all but 1/(1 + loop gain) of that charge, with a loop gain of 15 to 25 at the ends of its range,
+  and the model's nonlinearity is 0.009 % FS at tt and 0.014 % FS at fast (signoff sim of the model bench on
+  d154ac2 and 6f3a9e1, schematic); the model holds the ICMFB's residual, not SUM, so the figure is the
+  design's and not zero by construction.
 
 What the model bench does not compare
   The model's settling error is set by its time constant (about 60 ns against a 2994 ns transfer) and is

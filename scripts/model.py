@@ -25,9 +25,11 @@ def core_gain(header, netlist, directory):
     return modelling.gain_table(values), values["cmctl_z"]
 
 
-def icmfb_gain(header, netlist, directory):
+def icmfb_block(header, netlist, directory):
+    """The ICMFB amplifier's DC gain at its reference level, and its own supply power in uW."""
     deck = runs.compose(Path("benches/icmfb_gain.spice").read_text(), header, netlist)
-    return 10 ** (measure.read_values(runs.run(deck, directory, "icmfb_gain"), ["icmfb_gain_db"])["icmfb_gain_db"] / 20)
+    values = measure.read_values(runs.run(deck, directory, "icmfb_gain"), ["icmfb_gain_db", "icmfb_supply_uw"])
+    return 10 ** (values["icmfb_gain_db"] / 20), values["icmfb_supply_uw"]
 
 
 def p2_step(header, netlist, directory, code, cmctl):
@@ -75,7 +77,7 @@ def main():
     # BLOCK RUNS
     caps = modelling.summing_node_caps(Path(netlist).read_text(), mim_ratio * modelling.MIM_AREA_TYPICAL, temp)
     gains, cmctl = core_gain(header, netlist, directory)
-    icm_gain = icmfb_gain(header, netlist, directory)
+    icm_gain, icm_power = icmfb_block(header, netlist, directory)
     step = p2_step(header, netlist, directory, code, cmctl)
     final = step["vfinal_p5"]
     tail = [(at * 1e-6, step[f"vtail{k + 1}_p5"]) for k, at in enumerate(TAIL_US)]
@@ -122,6 +124,7 @@ def main():
     print(f"gain_db = {gains['GAIN_DB_000']:.6g}")
     print(f"gain_db_full_scale = {gains['GAIN_DB_100']:.6g}")
     print(f"icmfb_gain = {icm_gain:.6g}")
+    print(f"icmfb_supply_uw = {icm_power:.6g}")
     print(f"settle_tau_ns = {tau * 1e9:.6g}")
     print(f"sens_model_mv_v_g = {sens_model:.6g}")
     print(f"sens_circuit_mv_v_g = {sens_circuit:.6g}")

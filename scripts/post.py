@@ -16,11 +16,13 @@ def quick(values, vdd):
     code, mim = corner_code(values), values["corner_mim"]
     lsb = vdd * measure.TRIM_UNIT * mim / measure.feedback_cap(code, mim)
     kick = measure.worst(values[f"kick_{label}"] for label in ACCELS)
+    shift = measure.worst(values[f"sum_shift_{label}"] for label in ACCELS)
     return {
         "gain_code": code,
         "transfer_err_pct": measure.transfer_error_pct(vout, vdd, code, mim),
         "sens_mv_v_g": measure.sensitivity(vout[-5.0], vout[5.0], vdd),
         "kick_lsb": abs(kick) / lsb,
+        "sum_shift_mv": 1000 * abs(shift),
     }
 
 
@@ -47,7 +49,8 @@ def settle(values, vdd):
 
 def startup(values, vdd):
     levels = [values[f"cm_c{cycle}"] for cycle in range(STARTUP_CYCLES)]
-    return {"cycles": measure.startup_cycles(levels, VCM_SHARE * vdd)}
+    return {"cycles": measure.startup_cycles(levels, VCM_SHARE * vdd),
+            "sum_shift_last_mv": 1000 * abs(values[f"sum_shift_c{STARTUP_CYCLES - 1}"])}
 
 
 def injection_margin(directory, stem, columns, combine, lowest=0.0):
@@ -82,8 +85,10 @@ def mode_combine(mode):
     return combine
 
 
-# The ICMFB's loop runs through SUM, which the bench's 1 kH holds tie to VCM below about 2 kHz (against some
-# 8 pF), so that loop is read from 5 kHz up; at 100 Hz its return is the holds', not its own.
+# In P2 the ICMFB's sense node and SUM float on capacitors, so below about 1 kHz the held deck's return on that
+# loop is set by the leakage and the 100 Gohm shunts that fix those nodes' DC levels (a phase lead of 74 deg at
+# tt and 106 deg at fast at 100 Hz), not by the loop, which in the circuit lasts one 3 us P2. That loop is read
+# from 5 kHz up.
 BREAKS = [   # label, file stem, columns, combine, worst figure, lowest frequency read
     ("dm", "dm", 6, mode_combine("dm"), "pm_deg", 0.0),
     ("cm", "cm", 6, mode_combine("cm"), "cm_pm_deg", 0.0),
@@ -168,11 +173,12 @@ def carry(values, vdd):
 
 
 BENCHES = {
-    "quick": (quick, [f"{kind}_{label}" for kind in ("vout", "kick") for label in ACCELS] + ["corner_code", "corner_mim"]),
+    "quick": (quick, [f"{kind}_{label}" for kind in ("vout", "kick", "sum_shift") for label in ACCELS]
+              + ["corner_code", "corner_mim"]),
     "cm": (common_mode, [f"cm_{phase}_{label}" for phase in ("p1", "p2") for label in ACCELS]),
     "power": (power, ["supply_current", "supply_voltage"]),
     "settle": (settle, [f"{kind}_{label}" for kind in ("vend", "vfinal") for label in ("m5", "p5")]),
-    "startup": (startup, [f"cm_c{cycle}" for cycle in range(STARTUP_CYCLES)]),
+    "startup": (startup, [f"{kind}_c{cycle}" for kind in ("cm", "sum_shift") for cycle in range(STARTUP_CYCLES)]),
     "carry": (carry, [f"charge_c{code}" for code in TRIM_CODES]),
 }
 

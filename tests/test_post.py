@@ -17,6 +17,7 @@ def ideal_quick_values(vdd):
     for label, accel in post.ACCELS.items():
         values[f"vout_{label}"] = measure.ideal_vout(accel, vdd, 16)
         values[f"kick_{label}"] = 0.0
+        values[f"sum_shift_{label}"] = 0.0
     values["corner_code"] = 16.0
     values["corner_mim"] = 1.0
     return values
@@ -36,11 +37,15 @@ def test_quick_known_answers():
     values["kick_p5"] = -0.2 * lsb
     values["kick_m5"] = 0.1 * lsb
     assert post.quick(values, 1.2)["kick_lsb"] == pytest.approx(0.2)
+    # the summing nodes' common-mode shift of largest magnitude, in mV
+    values["sum_shift_z"], values["sum_shift_p5"] = -2.6e-3, 1.9e-3
+    assert post.quick(values, 1.2)["sum_shift_mv"] == pytest.approx(2.6)
 
 
 def test_quick_at_a_corner_code():
     values = {f"vout_{label}": measure.ideal_vout(accel, 1.08, 6, mim_ratio=1.1) for label, accel in post.ACCELS.items()}
     values.update({f"kick_{label}": 0.0 for label in post.ACCELS}, corner_code=6.0, corner_mim=1.1)
+    values.update({f"sum_shift_{label}": 0.0 for label in post.ACCELS})
     figures = post.quick(values, 1.08)
     assert figures["gain_code"] == 6
     assert figures["transfer_err_pct"] == pytest.approx(0, abs=1e-9)
@@ -137,7 +142,7 @@ def test_loop_booster_sign_and_files(tmp_path):
 
 
 def test_icmfb_break_is_read_from_5_khz(tmp_path):
-    # below 5 kHz the bench's holds close the ICMFB's loop, so a positive return there is not read for it
+    # below 5 kHz the held deck's leakage and shunts set the ICMFB's return, so a positive one there is not read
     held_low = [(f, -t if f < 5e3 else t) for f, t in NARROW]
     folders = write_states(tmp_path, set())
     write_break(folders["z"], "loop_p2_icm", held_low)

@@ -14,6 +14,7 @@ sg13_lv devices, MIM capacitors and poly resistors, for 1.08 to 1.32 V and −40
   ├─ C_A (gain array) ── OUTN        ├─ C_A (gain array) ── OUTP
   └─ C_DS ─ GN ─▶ folded-cascode OTA ◀─ GP ─ C_DS ─┘
                   │ SC CMFB │
+ SUMP, SUMN ─ 40 fF ─▶ ICMFB ─▶ drive ─ 0.5 pF ─▶ SUMP, SUMN   (holds SUM's common mode in P2)
  OUTP, OUTN ─▶ swap ─▶ StrongARM ─▶ CMP ─▶ trim controller ─▶ TRIM[6:0], SWAP
  IBIAS ─▶ cascode bias, VCM = 0.35·Vdd
 ```
@@ -26,7 +27,10 @@ OTA input G is shorted to its own output, so the OTA's offset and flicker noise 
 capacitor C_DS between G and the summing node. In P2 they cancel, and the summing node sits at exactly the
 level it was reset to. A reference capacitor C_R, driven in antiphase to the rotor, removes the sensor's
 common charge, and the offset trim runs two binary searches with the comparator's inputs exchanged in the
-second, so that the comparator's own offset drops out of the mean code.
+second, so that the comparator's own offset drops out of the mean code. An input common-mode feedback
+(ICMFB) holds the summing nodes' common mode at its P1 level through P2, so the plates always see a step of
+Vdd: without it the common charge Vdd·(C1 + C2 − 2·C_R) moved that common mode by up to 34 mV at the MIM
+corners and bent the transfer by 0.21 to 0.24 % FS.
 
 ## Results
 
