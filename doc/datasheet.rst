@@ -11,7 +11,9 @@ comparator decides the output's sign at the falling edge of P2. The offset is tr
 
 The macro is built from IHP SG13G2 sg13_lv devices, MIM capacitors and poly resistors. The OTA with its
 common-mode feedback (ota_core) is drawn. Every other block is a schematic, and the trim controller is
-synthesizable SystemVerilog that sits outside the macro.
+synthesizable SystemVerilog that sits outside the macro. An input common-mode feedback (ICMFB) holds the
+summing nodes' common mode at its P1 level through P2, so the sensor's plates see a step of Vdd at every
+acceleration and MIM corner.
 
 Sources of figures
 ------------------
@@ -30,15 +32,16 @@ The runs are:
 
    * - Label
      - Run
-   * - CI 75b426d
-     - the whole run of the CI script in a fresh clone of commit 75b426d, ngspice 45, exit 0 in 985 s, both
+   * - CI {FINAL}
+     - the whole run of the CI script in a fresh clone of commit {FINAL}, ngspice 45, exit 0 in {WALL} s, both
        configurations SIGNOFF PASS
+   * - CI 75b426d
+     - the whole run of the CI script in a fresh clone of commit 75b426d, before the ICMFB; its figures are
+       named where they are compared
    * - plots 3a1e4e0
      - ``make plots`` in a fresh clone of commit 3a1e4e0: the quick, noise and loop benches at tt, and copies
        of the quick, trim and noise decks that the plots need (the held decks then had no shunt, which moves
        the noise by under 0.05 %)
-   * - notes 10ee15b
-     - ``signoff sim`` runs on that commit, recorded in the design notes
 
 Pins
 ----
@@ -119,7 +122,7 @@ Operating conditions
 
 The corners are tt (27 °C, 1.2 V), slow (ss devices, MIM and resistors at their worst case, −40 °C, 1.08 V)
 and fast (ff devices, MIM and resistors at their best case, 85 °C, 1.32 V). Each corner runs at the gain code
-that the tester's search finds for it: 16 at tt, 8 at slow and 25 at fast.
+that the tester's search finds for it: 16 at tt, 6 at slow and 28 at fast.
 
 Electrical characteristics
 --------------------------
@@ -138,46 +141,59 @@ named corner alone.
      - Source and run
    * - transfer error against Vdd·(C1 − C2)/C_A, worst of −5, 0 and +5 G, at the corner's gain code
      - ±3 % FS
-     - −0.82 %
-     - −2.01 % (measured, not judged)
-     - −3.70 % (measured, not judged)
-     - extracted core, CI 75b426d
-   * - sensitivity at the corner's gain code (16, 8, 25), ±5 G secant
+     - −0.21 %
+     - −0.04 % (project row)
+     - −0.50 % (project row)
+     - extracted core, CI {FINAL}
+   * - sensitivity at the corner's gain code (16, 6, 28), ±5 G secant
      -
-     - 52.91 mV/V/G
-     - 53.19 mV/V/G
-     - 52.77 mV/V/G
-     - extracted core, CI 75b426d
+     - 53.22 mV/V/G
+     - 53.24 mV/V/G
+     - 53.22 mV/V/G
+     - extracted core, CI {FINAL}
    * - sensitivity after the gain trim, against tt
      - ±3 %
      - 0
-     - +0.51 %
-     - −0.29 %
-     - extracted core, CI 75b426d
+     - +0.049 %
+     - +0.006 %
+     - extracted core, CI {FINAL}
    * - settling error at the end of P2, full scale
      - ≤ 0.1 %
-     - 0.010 %
-     - 0.009 %
-     - 0.027 %
-     - extracted core, CI 75b426d
+     - 0.008 %
+     - 0.005 %
+     - 0.044 %
+     - extracted core, CI {FINAL}
    * - phase margin, worst of P1, P2 at 0 G and P2 at ±5 G
      - ≥ 55°
-     - 88.7°
+     - 88.8°
      - 90.2°
      - 88.3°
-     - extracted core, CI 75b426d
+     - extracted core, CI {FINAL}
    * - common-mode loop phase margin
      - ≥ 55°
-     - 85.9°
-     - 84.0°
-     - 85.9°
-     - extracted core, CI 75b426d
+     - 86.1°
+     - 84.1°
+     - 86.3°
+     - extracted core, CI {FINAL}
    * - gain booster loop margin
      - ≥ 55°
      - 77.7°
      - 76.7°
      - 78.1°
-     - extracted core, CI 75b426d
+     - extracted core, CI {FINAL}
+   * - ICMFB loop margin, worst of P1 (autozero), P2 at 0 G and P2 at ±5 G (project's own limit)
+     - ≥ 55°
+     - 73.8°
+     - 79.3°
+     - 69.7°
+     - extracted core, CI {FINAL}
+   * - summing nodes' common mode at the end of P2 against the end of P1, worst of −5, 0 and +5 G (project's
+       own limit)
+     - ±2.5 mV
+     - +0.47 mV
+     - −0.98 mV
+     - +2.42 mV
+     - extracted core, CI {FINAL}
    * - unity-gain frequency of the differential loop, P1 and P2 at 0 G
      -
      - 3.01, 2.56 MHz
@@ -189,67 +205,73 @@ named corner alone.
      - 71.7, 71.3 dB
      - 72.8, 72.7 dB
      - 70.8, 70.0 dB
-     - schematic, notes 10ee15b
+     - extracted core, CI {FINAL} (model bench's core_gain deck)
    * - output common-mode error, ends of P1 and P2
      - ≤ 50 mV
-     - 4.1 mV
-     - 3.1 mV
-     - 6.2 mV
-     - extracted core, CI 75b426d
+     - 4.2 mV
+     - 3.0 mV
+     - 6.4 mV
+     - extracted core, CI {FINAL}
    * - start-up from a supply ramp
      - ≤ 20 cycles
      - 8
      - 9
      - 7
-     - extracted core, CI 75b426d
+     - extracted core, CI {FINAL}
    * - noise, estimate from .noise folded to fs/2 (stretch limit 15)
      - ≤ 25 uG/rtHz
-     - 20.3
-     - 20.9
-     - 20.7
-     - extracted core, CI 75b426d
+     - 21.2
+     - 21.9
+     - 21.6
+     - extracted core, CI {FINAL}
    * - supply power
      - ≤ 150 uW
-     - 71.5 uW
-     - 62.2 uW (measured, not judged)
-     - 87.7 uW (measured, not judged)
-     - extracted core, CI 75b426d
+     - 74.9 uW
+     - 64.9 uW (measured, not judged)
+     - 92.1 uW (measured, not judged)
+     - extracted core, CI {FINAL}
+   * - ICMFB's own supply power (the design's target)
+     - ≤ 5 uW
+     - 3.49 uW
+     - 2.61 uW
+     - 4.43 uW
+     - schematic ICMFB alone, CI {FINAL} (model bench's icmfb_gain deck)
    * - comparator kick, VOUT ±50 ns about the decision
      - ≤ 0.1 LSB
-     - 0.027 LSB
+     - 0.029 LSB
      - 0.015 LSB (measured, not judged)
-     - 0.042 LSB (measured, not judged)
-     - extracted core, CI 75b426d
+     - 0.048 LSB (measured, not judged)
+     - extracted core, CI {FINAL}
    * - offset before trim, 16 Monte Carlo samples, worst
      - ≤ 1270 mG
      -
-     - 852 mG
+     - 848 mG
      -
-     - extracted core, CI 75b426d
+     - extracted core, CI {FINAL}
    * - offset after trim at +100 and −100 fF, 16 samples, worst
      - ≤ 40 mG
      -
-     - 24.7 mG
+     - 28.3 mG
      -
-     - extracted core, CI 75b426d
+     - extracted core, CI {FINAL}
    * - trim searches converged
      - every sample
      -
      - 16 of 16
      -
-     - extracted core, CI 75b426d
+     - extracted core, CI {FINAL}
    * - trim array step at the 63/64, 31/32 and 95/96 carries, 16 samples (project's own limit)
      - 1 ± 0.5 LSB
      -
      - 0.84 to 1.10 LSB
      -
-     - schematic array, CI 75b426d
+     - schematic array, CI {FINAL}
 
 The noise estimate is a .noise estimate of a clocked circuit, since ngspice has no periodic noise analysis.
 It misses the stretch limit of 15 uG/rtHz at every corner. The sensor's Brownian noise (about 17 uG/rtHz) is
 not included.
 
-The model bench compares the real-number model with the transistors at each corner (CI 75b426d, extracted
+The model bench compares the real-number model with the transistors at each corner (CI {FINAL}, extracted
 core against the model with parameters from block runs at that corner):
 
 .. list-table::
@@ -262,30 +284,35 @@ core against the model with parameters from block runs at that corner):
      - fast
    * - sensitivity, model
      -
-     - 52.926 mV/V/G
-     - 53.148 mV/V/G
-     - 52.840 mV/V/G
+     - 53.232 mV/V/G
+     - 53.252 mV/V/G
+     - 53.232 mV/V/G
    * - sensitivity, transistors, ±5 G secant
      -
-     - 52.918 mV/V/G
-     - 53.186 mV/V/G
-     - 52.764 mV/V/G
+     - 53.218 mV/V/G
+     - 53.244 mV/V/G
+     - 53.221 mV/V/G
    * - model against transistors
      - ≤ 2 %
+     - 0.027 %
      - 0.016 %
-     - 0.071 %
-     - 0.144 %
+     - 0.020 %
    * - nonlinearity over ±5 G, model (stretch)
      - ≤ 0.2 % FS
-     - 0.222 %
-     - 0.209 %
-     - 0.238 %
+     - 0.0084 %
+     - 0.0059 %
+     - 0.014 %
+   * - ICMFB amplifier's DC gain at its reference level, schematic
+     -
+     - 326
+     - 326
+     - 311
 
-The nonlinearity misses its stretch limit at every corner. No figure of the drawn macro as a whole is
-available, because only ota_core is drawn. The transfer error and the power at slow and fast, and the kick
-there, are measured by CI and not judged, since the specification sets those rows at typical; at fast the
-transfer error of −3.70 % FS is the summing nodes' common-mode step with the MIM at bcs, for which the gain
-code corrects the sensitivity.
+The nonlinearity meets its stretch limit at every corner; before the ICMFB it was 0.209 to 0.238 % FS (CI
+75b426d), all of it from the summing nodes' common-mode step. No figure of the drawn macro as a whole is
+available, because only ota_core is drawn. The power at slow and fast and the kick there are measured by CI
+and not judged, since the specification sets those rows at typical; the transfer error at slow and fast is
+held to ±3 % FS by a project row.
 
 Timing
 ------
@@ -356,10 +383,12 @@ Gain trim
 
 The MIM tolerance moves C_A by ±10 %, while the off-chip sensor does not follow it, so the sensitivity is
 trimmed at test. The tester measures at −5 and +5 G at 27 °C and 1.2 V and sets the gain code whose
-sensitivity lies nearest to 52.91 mV/V/G, the typical corner's at code 16. The first code tried is the one
+sensitivity lies nearest to 53.22 mV/V/G, the typical corner's at code 16 (CI {FINAL}). The first code tried is the one
 computed from the MIM corner, and the gain array's relation places the next. The search ends when two
 adjacent codes lie on either side of the target. One code is 0.9 % of sensitivity, and the range is −14 to
-+14 %. In CI 75b426d (extracted core) the search found 16, 8 and 25 at tt, slow and fast in two codes each.
++14 %. In CI {FINAL} (extracted core) the search found 16, 6 and 28 at tt, slow and fast, each the code
+computed from the MIM corner, in two runs each. Before the ICMFB it found 8 and 25 at slow and fast, where
+the summing nodes' common-mode step changed the plates' step (CI 75b426d).
 
 Plots
 -----
@@ -380,7 +409,8 @@ Plots
 
    Noise spectra at tt from copies of the noise bench's held .noise decks, run by ``make plots`` (extracted
    core, plots 3a1e4e0). P1 is the noise at G that C_DS samples, P2 the differential output noise. The
-   bench folds both into the 20.3 uG/rtHz estimate above.
+   bench folds both into its estimate, 20.3 uG/rtHz in that run, before the ICMFB; the estimate above is
+   21.2 uG/rtHz.
 
 Layout
 ------
@@ -408,8 +438,8 @@ whole macro is not available yet.
      - 1491 fF
      - extracted core, CI 75b426d
    * - lowest loop margin, differential and CM, P1 and P2
-     - 85.95° tt, 86.64° slow, 85.92° fast
-     - extracted core, CI 75b426d
+     - 85.95° tt, 86.62° slow, 85.97° fast
+     - extracted core, CI {FINAL}
 
 .. figure:: ota_core.png
 

@@ -213,10 +213,14 @@ the modes.
    * - The input common-mode feedback's noise allowance left out the capacitance it adds to SUM: 0.55 to
        0.87 pF a side lowers beta to 0.24 to 0.25 and adds 0.7 to 2.9 uG/rtHz at tt.
      - serious at the hot low-supply crossing
-     - Its whole effect on the noise, beta included, is budgeted at 1 uG/rtHz at tt; correcting through
-       the C_R drive adds no capacitance; the residual is held to +-2.5 mV.
-     - Not built yet. The noise bench at every corner and crossing and the model's nonlinearity row cover
-       it when it is built.
+     - Its whole effect on the noise, beta included, is budgeted at 1 uG/rtHz at tt, and the residual is
+       held to +-2.5 mV. Correcting through the C_R drive's low level was not taken: at MIM bcs C_R is 10 %
+       low and that level would have to fall below VSS, and the specification sets C_R equal to C_S. The
+       ICMFB drives a 0.5 pF pair and the gain array's parked units, the most that the noise budget allows.
+     - The noise bench: 21.23 uG/rtHz at tt against 20.28 before (+0.95) in the CI run of {FINAL}. The
+       quick bench's summing_node_cm row (worst 2.42 mV, fast, +5 G), the loop bench's icmfb_margin row
+       (worst 69.7 deg, fast) and the model's nonlinearity row (0.014 % FS at worst) in the same run. The
+       crossings have not been run with it.
    * - The noise plan gave the current sources 64 % of the noise power, their share of the OTA alone; of
        the total at tt (20.3 uG/rtHz) they carry 44 %, and with every source noiseless the total is still
        15.2 uG/rtHz.

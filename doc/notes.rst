@@ -277,8 +277,8 @@ node is tied to the drive, so the amplifier autozeroes and the drive starts ever
 amplifier's offset. Figures below are signoff sim runs on d154ac2 (schematic) unless named.
 
 Drive range against noise
-  Any capacitance on SUM lowers the amplifier's feedback factor: the first cut's 0.64 pF a side raised the
-  noise at tt from 20.28 to 21.41 uG/rtHz, about 1.8 uG/rtHz per pF, so the 1 uG/rtHz budget allows about
+  Any capacitance on SUM lowers the amplifier's feedback factor: the first cut's 0.64 pF a side (be4dd0b)
+  raised the noise at tt from 20.28 to 21.41 uG/rtHz, about 1.8 uG/rtHz per pF, so the 1 uG/rtHz budget allows about
   0.54 pF. The correction must cover the common charge of a 10 % MIM shift plus the sensor's full-scale
   step: the drive falls by up to 0.65 V at fast (MIM bcs, 1.32 V, +5 G) and rises by 0.2 V at slow (MIM wcs,
   1.08 V, 0 G). With 0.5 pF and the parked units on the drive, and the reference at 0.7 Vdd, the drive spans
@@ -294,9 +294,9 @@ Loop gain at the ends of the range
   fast and +5 G, with the drive at 0.25 V.
 
 Autozero loop margin
-  In P1 the amplifier is in unity feedback, and with 1:4 mirrors of 16 um by 4 um PMOS its margin was 33 deg
-  at 3.3 MHz in the loop bench at tt: the PMOS mirror's gates and the cascode's 280 kohm against its gates
-  put poles near 2.4 and 5.7 MHz. A 0.5 pF bypass across the resistor, narrower PMOS mirrors and a 4 pF
+  In P1 the amplifier is in unity feedback. A build with 1:4 mirrors of 16 um by 4 um PMOS, not committed,
+  had 33 deg at 3.3 MHz in the loop bench at tt: by estimate, the PMOS mirror's gates and the cascode's
+  280 kohm against its gates put poles near 2.4 and 5.7 MHz. A 0.5 pF bypass across the resistor, narrower PMOS mirrors and a 4 pF
   capacitor that joins the drive in P1 only bring the crossover to 1.3 to 1.5 MHz: 69.7 deg at fast, 73.8
   at tt and 79.3 at slow. In P2 the loop crosses at about 0.4 MHz with 86 to 92 deg, and the common mode
   settles within a P2 with a time constant near 0.4 us.
@@ -310,6 +310,14 @@ ICMFB loop in the held decks
   ICMFB's loop is set by the leakage and the 100 Gohm shunts that fix their DC levels: at 100 Hz its phase
   led by 74 deg at tt and 106 deg at fast, and the loop bench failed at fast as "not negative feedback at the
   lowest frequency". That loop is read from 5 kHz up (scripts/post.py); the other loops are read from 100 Hz.
+
+Arrays at their end codes
+  The cm bench also runs 0 G with gain code 0 and trim code 0, and with gain code 31 and trim code 127. At
+  fast the second leaves no parked unit on the drive and adds the trim array's full common charge, and the
+  drive reaches the bottom of its range (0.15 V): SUM's common mode moved by 4.1 mV, against 0.70 mV for the
+  first (signoff sim of the cm bench on a6b5979). Gain code 31 lies three codes above the one that the MIM
+  at bcs calls for, so a part reaches it only with a sensor far from its nominal sensitivity; the 2.5 mV
+  target is held at each corner's own code.
 
 Offset of the first cut
   The first cut's two correction capacitors were drawn with different sides, so the drive's swing returned
@@ -333,9 +341,9 @@ Nonlinearity over the stretch row
   step, and since the two nodes' totals differ by C1 - C2 that gave 0.21 to 0.24 % FS of nonlinearity
   (model, CI run of 75b426d), against none from the model's own equations with SUM held. The ICMFB now
   returns all but 1/(1 + loop gain) of that charge, with a loop gain of 15 to 25 at the ends of its range,
-  and the model's nonlinearity is 0.009 % FS at tt and 0.014 % FS at fast (signoff sim of the model bench on
-  d154ac2 and 6f3a9e1, schematic); the model holds the ICMFB's residual, not SUM, so the figure is the
-  design's and not zero by construction.
+  and the model's nonlinearity is 0.0084 % FS at tt, 0.0059 % at slow and 0.014 % at fast (model, CI run of
+  {FINAL}). The model carries the ICMFB's residual, with the amplifier's gain from its own block deck, not a
+  held SUM, so the figure is not zero by construction.
 
 What the model bench does not compare
   The model's settling error is set by its time constant (about 60 ns against a 2994 ns transfer) and is

@@ -34,85 +34,88 @@ corners and bent the transfer by 0.21 to 0.24 % FS.
 
 ## Results
 
-Every figure in this section comes from one whole run of `.ci/run` in a fresh clone of commit 75b426d on
-2026-12-24, with an empty HOME, simulated in ngspice 45. It passed (exit 0) in 985 s of wall time on 8 cores
-and used 119.7 CPU minutes in all (every process of `make ci`). ota_core ended SIGNOFF PASS and the macro
+Every figure in this section comes from one whole run of `.ci/run` in a fresh clone of commit {FINAL} on
+2026-12-24, with an empty HOME, simulated in ngspice 45. It passed (exit 0) in {WALL} s of wall time on 8 cores
+and used {CPU} CPU minutes in all (every process of `make ci`). ota_core ended SIGNOFF PASS and the macro
 SIGNOFF PASS. The OTA core is the extracted layout in every bench, and every other block is its schematic.
 Limits are the specification's, except the rows marked as the project's own. Each row's figure is its worst
 over the corners where it is judged; the datasheet (`doc/datasheet.rst`) gives every corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| sensitivity after the gain trim, against typical | ±3 % | +0.51 % | slow | met |
-| transfer error against Vdd·(C1−C2)/C_A, worst of −5, 0, +5 G (function_typical) | ±3 % FS | −0.82 % | tt | met |
-| settling at the end of P2, full scale | ≤ 0.1 % | 0.027 % | fast | met |
+| sensitivity after the gain trim, against typical | ±3 % | +0.049 % | slow | met |
+| transfer error against Vdd·(C1−C2)/C_A, worst of −5, 0, +5 G (function_typical) | ±3 % FS | −0.21 % | tt | met |
+| settling at the end of P2, full scale | ≤ 0.1 % | 0.044 % | fast | met |
 | phase margin, worst of P1, P2 at 0 G and P2 at ±5 G | ≥ 55° | 88.3° | fast | met |
-| common-mode loop phase margin | ≥ 55° | 84.0° | slow | met |
-| output common-mode error, ends of P1 and P2 | ≤ 50 mV | 6.2 mV | fast | met |
+| common-mode loop phase margin | ≥ 55° | 84.1° | slow | met |
+| output common-mode error, ends of P1 and P2 | ≤ 50 mV | 6.4 mV | fast | met |
 | start-up from a supply ramp | ≤ 20 cycles | 9 | slow | met |
-| offset after trim, worst of +100 and −100 fF | ≤ 40 mG | 24.7 mG | slow, 16 samples | met in 16 of 16 |
+| offset after trim, worst of +100 and −100 fF | ≤ 40 mG | 28.3 mG | slow, 16 samples | met in 16 of 16 |
 | trim converged | 1 | 1 | slow, 16 samples | met in 16 of 16 |
-| offset before trim | ≤ 1270 mG | 852 mG | slow, 16 samples | met in 16 of 16 |
-| noise, estimate from .noise folded to fs/2 | ≤ 25 uG/rtHz | 20.9 | slow | met |
-| noise, stretch | ≤ 15 uG/rtHz | 20.9 | slow | stretch, unmet |
-| supply power | ≤ 150 uW | 71.5 uW | tt | met |
-| model against transistors on sensitivity | ≤ 2 % | 0.144 % | fast | met |
-| nonlinearity over ±5 G, model, stretch | ≤ 0.2 % FS | 0.238 % | fast | stretch, unmet |
+| offset before trim | ≤ 1270 mG | 848 mG | slow, 16 samples | met in 16 of 16 |
+| noise, estimate from .noise folded to fs/2 | ≤ 25 uG/rtHz | 21.9 | slow | met |
+| noise, stretch | ≤ 15 uG/rtHz | 21.9 | slow | stretch, unmet |
+| supply power | ≤ 150 uW | 74.9 uW | tt | met |
+| model against transistors on sensitivity | ≤ 2 % | 0.027 % | tt | met |
+| nonlinearity over ±5 G, model, stretch | ≤ 0.2 % FS | 0.014 % | fast | stretch, met |
 | logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | Icarus | met |
 | flow: routing violations; worst setup and hold slack at slow and fast, 5 % derate | 0; ≥ 0 ns | 0; 48.74 and 0.050 ns | OpenROAD | met |
-| comparator kick, VOUT ±50 ns about the decision (project) | ≤ 0.1 LSB | 0.027 LSB | tt | met |
+| transfer error at every corner's gain code (project) | ±3 % FS | −0.50 % | fast | met |
+| summing nodes' common mode at the end of P2 against P1, worst of −5, 0, +5 G (project) | ≤ 2.5 mV | 2.42 mV | fast | met |
+| ICMFB loop margin, P1 and P2 at 0 G and P2 at ±5 G (project) | ≥ 55° | 69.7° | fast | met |
+| comparator kick, VOUT ±50 ns about the decision (project) | ≤ 0.1 LSB | 0.029 LSB | tt | met |
 | gain code searched against the MIM corner's computed code (project) | ≤ 1 code | 0 | every corner | met |
-| held operating point of the loop and of the noise bench (project) | ≤ 10 mV | 0.83 and 0.83 mV | slow, slow | met |
+| held operating point of the loop and of the noise bench (project) | ≤ 10 mV | 0.85 and 0.82 mV | slow, slow | met |
 | gain booster loop margin (project) | ≥ 55° | 76.7° | slow | met |
 | repeated decks of the chain, start-up, loop, noise, model and trim benches (project) | 0 | 0 | every corner and sample | met |
 | trim array step at the 63/64, 31/32 and 95/96 carries, schematic array (project) | 1 ± 0.5 LSB | 0.844 LSB | slow, 16 samples | met in 16 of 16 |
-| supply power at every corner, printed and not judged (project, stretch) | ≤ 150 uW | 87.7 uW | fast | printed |
-| transfer error at every corner's gain code, printed and not judged (project, stretch) | ±3 % FS | −3.70 % | fast | printed, outside |
-| drawn core: lowest DM and CM loop margin in P1 and P2 (core_loop_margin) | ≥ 55° | 85.92° | fast | met, with DRC and LVS |
+| supply power at every corner, printed and not judged (project, stretch) | ≤ 150 uW | 92.1 uW | fast | printed |
+| drawn core: lowest DM and CM loop margin in P1 and P2 (core_loop_margin) | ≥ 55° | 85.95° | tt | met, with DRC and LVS |
 
 The three planted faults of the macro are caught: the fixed full C_A by function_typical, the reversed gain bits
 by model_agreement and the mean that rounds down by logic_bench. The swapped cascode gates in the layout are
 caught by LVS. The misses at the crossings of the operating range, which run outside CI, are in
-`signoff/pending`, with the design notes' entry "Crossings".
+`signoff/pending`, with the design notes' entry "Crossings"; they were measured before the ICMFB was built.
 
 No transient of the run stopped with "timestep too small", and no deck was repeated. The campaign outside CI
-that showed it (`make robustness`, 269 transients with none stopped) and the fixes behind it are in the design
-notes' entry "Stopped transients".
+that showed it (`make robustness`) and the fixes behind it are in the design notes' entries "Stopped
+transients" and "Steps after a clock edge"; {ROBUST}
+
+### Input common-mode feedback
+
+The ICMFB (`cells/icmfb.spice`, design notes section "Input common-mode feedback") against the targets that the
+design set for it, from the same CI run (schematic ICMFB, extracted core):
+
+| Figure | Target | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| SUM's common mode at the end of P2 against P1, −5 / 0 / +5 G | ±2.5 mV | +0.41 / +0.20 / +0.47 mV | −0.48 / −0.98 / −0.41 mV | +2.27 / +1.84 / +2.42 mV | quick |
+| drive at the end of P2, −5 / 0 / +5 G | | 0.776 / 0.841 / 0.762 V | 0.914 / 0.953 / 0.905 V | 0.278 / 0.389 / 0.250 V | quick |
+| loop margin, worst of P1 (autozero) and P2 | ≥ 55° | 73.8° | 79.3° | 69.7° | loop |
+| own supply power | ≤ 5 uW | 3.49 uW | 2.61 uW | 4.43 uW | model (icmfb_gain deck) |
+| amplifier DC gain at its reference level | | 326 | 326 | 311 | model (icmfb_gain deck) |
+| noise of the macro | | 21.23 uG/rtHz | 21.93 | 21.59 | noise |
+| nonlinearity over ±5 G, model | ≤ 0.2 % FS (aim 0.1) | 0.0084 % | 0.0059 % | 0.014 % | model |
+
+Its whole effect on the noise at tt is +0.95 uG/rtHz: 21.23 uG/rtHz here against 20.28 in the CI run of
+f0c4752, the last without it (target 1 uG/rtHz); at slow and fast it is +1.04 and +0.86 (20.89 and 20.73
+before). The macro's power at tt rose from 71.5 to 74.9 uW. Without the ICMFB the model's nonlinearity was
+0.209 to 0.238 % FS (CI run of 75b426d). After start-up from the supply ramp the summing nodes' common mode
+moves by {STARTUP_SHIFT} in the last of 25 cycles (start-up bench). With both arrays at their end codes at 0 G
+(cm bench) it moves by {ENDS}.
 
 The CPU time by bench below is the user and system time of every ngspice process of that run, each timed by
 `.ci/run` on its own, so processes that shared the cores are not counted twice.
 
-| Configuration and bench | ngspice CPU minutes | Runs |
-|---|---|---|
-| sense trim (16 samples) | 85.7 | 112 |
-| sense startup | 6.1 | 3 |
-| sense loop | 4.3 | 24 |
-| sense chain | 4.2 | 20 |
-| sense cm | 2.9 | 3 |
-| sense faults (three planted faults) | 2.9 | 16 |
-| sense quick | 2.5 | 3 |
-| sense model | 2.3 | 15 |
-| sense settle | 2.0 | 3 |
-| sense carry (16 samples) | 1.5 | 16 |
-| sense noise | 1.1 | 12 |
-| sense power | 0.8 | 3 |
-| ota_core core_loop | 0.7 | 3 |
-| tests | 0.0 | 3 |
-| all ngspice processes | 117.2 | 236 |
+{CPU_TABLE}
 
 The logic bench (Icarus) and the flow bench (OpenROAD) run no ngspice and are in the total only.
-
-The same run on a fresh clone of f0c4752, which changes only how the scripts read the clock timing, gave
-every figure of `values.csv` identically and passed (SIGNOFF PASS for both) in 1228 s and 147.2 CPU minutes
-(144.0 in ngspice, 104.9 of them in the trim Monte Carlo), so the CPU time of the same decks varied by about a
-fifth between the two runs on this machine.
 
 ## Model, logic and flow
 
 `rtl/sense_model.sv` is a real-number model of the sensor, the charge amplifier cycle by cycle, the gain and
 trim arrays and the comparator. The model bench (`scripts/model.py`) takes the core's gain against output
-swing, its settling and the front end's 0 G offset from block runs at the corner, and the capacitors from
-the netlist at the corner's MIM parameter, then compares the model's ±5 G sensitivity with the whole
+swing, its settling, the front end's 0 G offset and the ICMFB amplifier's gain from block runs at the corner,
+and the capacitors from the netlist at the corner's MIM parameter, then compares the model's ±5 G sensitivity with the whole
 circuit's at the same corner. The logic bench (`scripts/logic.py`) runs trim_ctrl around the model in Icarus
 over 41 imbalances across ±100 fF and five comparator offsets across ±15 mV, with and without noise, and a
 reset test from unknown and random states. `scripts/flow.py` runs the kit's stock OpenROAD flow on trim_ctrl
