@@ -38,10 +38,9 @@ The runs are:
    * - CI 75b426d
      - the whole run of the CI script in a fresh clone of commit 75b426d, before the ICMFB; its figures are
        named where they are compared
-   * - plots 3a1e4e0
-     - ``make plots`` in a fresh clone of commit 3a1e4e0: the quick, noise and loop benches at tt, and copies
-       of the quick, trim and noise decks that the plots need (the held decks then had no shunt, which moves
-       the noise by under 0.05 %)
+   * - plots 5213bcb
+     - ``make plots`` in the work tree at commit 5213bcb, with no change beside it: the quick, noise and loop
+       benches at tt, and copies of the quick, trim and noise decks that the plots need
 
 Pins
 ----
@@ -196,10 +195,10 @@ named corner alone.
      - extracted core, CI {FINAL}
    * - unity-gain frequency of the differential loop, P1 and P2 at 0 G
      -
-     - 3.01, 2.56 MHz
+     - 3.01, 2.38 MHz
      -
      -
-     - extracted core, plots 3a1e4e0
+     - extracted core, plots 5213bcb
    * - OTA open-loop DC gain at zero and full-scale output
      -
      - 71.7, 71.3 dB
@@ -343,7 +342,7 @@ switch paths are open, so its kick lands on those capacitors and not on the ampl
 .. figure:: cycle.png
 
    VOUT and the phases in the third cycle at +5 G, tt, from a copy of the quick deck run by
-   ``make plots`` (extracted core, plots 3a1e4e0). CLK is the comparator clock.
+   ``make plots`` (extracted core, plots 5213bcb). CLK is the comparator clock.
 
 Offset trim
 -----------
@@ -368,7 +367,7 @@ array spans −163 to +160 fF.
 .. figure:: trim_search.png
 
    Trim code at the end of each P2 with a +100 fF imbalance at tt, without mismatch or injected noise, from
-   a copy of the trim deck run by ``make plots`` (extracted core, plots 3a1e4e0). The shaded cycles have
+   a copy of the trim deck run by ``make plots`` (extracted core, plots 5213bcb). The shaded cycles have
    swap high. Both searches end at 103, which is also the final code.
 
 The full calibration record runs on the model outside CI (``make calibration``, commit f0af63a): 200
@@ -396,21 +395,20 @@ Plots
 .. figure:: transfer.png
 
    VOUT against acceleration at gain code 16 and 1.2 V. The line is the model at the default parameters in
-   its source, run by ``make plots`` (plots 3a1e4e0), not at parameters from block runs. The squares are the
-   quick deck at tt (extracted core, plots 3a1e4e0). The lower panel is the error against Vdd·(C1 − C2)/C_A
+   its source, run by ``make plots`` (plots 5213bcb), not at parameters from block runs. The squares are the
+   quick deck at tt (extracted core, plots 5213bcb). The lower panel is the error against Vdd·(C1 − C2)/C_A
    in percent of full scale.
 
 .. figure:: loop_gain.png
 
    Differential loop gain at 0 G in P1 and P2 at tt, from the Middlebrook injections of the loop bench
-   (extracted core, plots 3a1e4e0).
+   (extracted core, plots 5213bcb).
 
 .. figure:: noise.png
 
    Noise spectra at tt from copies of the noise bench's held .noise decks, run by ``make plots`` (extracted
-   core, plots 3a1e4e0). P1 is the noise at G that C_DS samples, P2 the differential output noise. The
-   bench folds both into its estimate, 20.3 uG/rtHz in that run, before the ICMFB; the estimate above is
-   21.2 uG/rtHz.
+   core, plots 5213bcb). P1 is the noise at G that C_DS samples, P2 the differential output noise. The
+   bench folds both into the 21.2 uG/rtHz estimate above.
 
 Layout
 ------
