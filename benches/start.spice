@@ -8,3 +8,6 @@
 * metastable point, from which it resolved at a random instant inside one long step and stopped runs. It starts
 * decided, as a latch does at power-up.
 .ic v(xdut.xcomp.latp)={vdd} v(xdut.xcomp.latn)=0
+* The ICMFB's sense node, its drive and its P1 load start at the reference, where the autozero holds them in
+* P1; without them the initial operating point at gain code 31 and trim code 127 failed at tt.
+.ic v(xdut.icm_sense)={0.7*vdd} v(xdut.icm_drive)={0.7*vdd} v(xdut.xicmfb.hold)={0.7*vdd}

@@ -129,8 +129,10 @@ Steps after a clock edge
   sources, so the capacitors change no voltage; their charge makes the truncation-error control see every
   corner of the clock ramps, which otherwise only breakpoints mark. A 20 ns step limit also ran the deck
   through (21 s). benches/harness.spice carries the two 10 aF capacitors, and the quick deck with the
-  ICMFB ran at all three corners in 65 to 80 s of CPU. ``make robustness`` was not run again after this
-  change; the count of stopped and crawling decks is the CI run's.
+  ICMFB ran at all three corners in 65 to 80 s of CPU. ``make robustness`` on a6b5979 then ran its 269
+  transient decks (the corners' and crossings' benches, 32 quick and 32 trim-and-carry samples at slow) in
+  about 65 minutes on 8 cores: none stopped, none crawled, and no held deck was repeated; the carry decks'
+  offsets after trim lay between -11.5 and +28.2 mG (extracted core).
 
 Comparator at an exact balance
   At 0 G without mismatch the StrongARM's inputs were equal to 0.1 mV, and a start-up run stopped as its
@@ -311,6 +313,16 @@ ICMFB loop in the held decks
   led by 74 deg at tt and 106 deg at fast, and the loop bench failed at fast as "not negative feedback at the
   lowest frequency". That loop is read from 5 kHz up (scripts/post.py); the other loops are read from 100 Hz.
 
+Noise bench's device parts
+  In the held P2 .noise deck the ICMFB's own devices carry 37 % (tt), 34 % (slow) and 59 % (ss, -40 C, MIM
+  at bcs) of the integrated output noise power by ngspice's per-device summary (make robustness on a6b5979),
+  and the device parts add up to 1.06 to 1.17 times the total at the CI corners and to more than 1.2 times it
+  at ss, -40 C with MIM at bcs, where the bench stops at that check. The bench's estimate at tt rose by only
+  0.95 uG/rtHz and its largest parts are still the core's. In the held deck the sense node floats in P2, its
+  DC set by leakage and the 100 Gohm shunts as in the loop bench, so the ICMFB's low-frequency noise is not
+  removed there by the autozero that resets it every P1 in the circuit; whether that is the whole cause was
+  not found.
+
 Arrays at their end codes
   The cm bench also runs 0 G with gain code 0 and trim code 0, and with gain code 31 and trim code 127. At
   fast the second leaves no parked unit on the drive and adds the trim array's full common charge, and the
@@ -318,6 +330,14 @@ Arrays at their end codes
   first (signoff sim of the cm bench on a6b5979). Gain code 31 lies three codes above the one that the MIM
   at bcs calls for, so a part reaches it only with a sensor far from its nominal sensitivity; the 2.5 mV
   target is held at each corner's own code.
+
+Initial operating point with every code bit high
+  In that campaign the cm bench's run at gain code 31 and trim code 127 failed its initial operating point at
+  tt ("trouble with node vdd"); codes 30 and 127, and 31 and 126, converged. The ICMFB's sense node, its
+  drive and its P1 load had no start, and in P1 only the amplifier's unity loop sets them. benches/start.spice
+  now starts all three at the 0.7 Vdd reference, as it starts SUM, G and cmctl, and the run converged (signoff
+  sim of the cm, quick, settle and power benches on d2b5cab with that change, at the three corners: every row
+  met, the transfer error within 0.002 % FS and the output CM error within 0.01 mV of before).
 
 Offset of the first cut
   The first cut's two correction capacitors were drawn with different sides, so the drive's swing returned
@@ -443,6 +463,15 @@ its sweep), and all three met their rows from the DC law's start except noise, a
 output noise stays near the fast corner's while the signal is 18 % smaller at 1.08 V. At ss, -40 C with MIM at
 bcs the quick deck's transfer error of 3.64 % FS is the summing nodes' common-mode step at bcs, which the gain
 code makes up for in the sensitivity. The misses are listed in signoff/pending.
+
+With the ICMFB, ``make robustness`` on a6b5979 ran the same benches at the same three crossings (extracted
+core, no mismatch): the quick deck's transfer error is -0.38 % FS at ss, -40 C with MIM at bcs and 1.93 % FS
+at ff, 85 C, 1.08 V, both now within 3 %, and the ICMFB's margin is 71.4 to 75.3 deg. At ff, 85 C, 1.08 V the
+output CM (128.4 mV), settling (1.35 %), kick (0.124 LSB) and noise (26.58 uG/rtHz) still miss from the same
+plain-deck start, and the summing nodes' common mode moves by 7.51 mV: at 1.08 V the drive starts at 0.76 V
+and reaches the bottom of its range at 0.11 V. At ss, -40 C with MIM at bcs it moves by 1.90 mV, and the noise
+bench stopped there at its check that the device contributions add up to the total. The crossings were not
+run by ``make crossings`` with the ICMFB.
 
 Drawn core
 ----------
