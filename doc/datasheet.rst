@@ -32,8 +32,8 @@ The runs are:
 
    * - Label
      - Run
-   * - CI {FINAL}
-     - the whole run of the CI script in a fresh clone of commit {FINAL}, ngspice 45, exit 0 in {WALL} s, both
+   * - CI a2e54ec
+     - the whole run of the CI script in a fresh clone of commit a2e54ec, ngspice 45, exit 0 in 1353 s, both
        configurations SIGNOFF PASS
    * - CI 75b426d
      - the whole run of the CI script in a fresh clone of commit 75b426d, before the ICMFB; its figures are
@@ -143,56 +143,56 @@ named corner alone.
      - −0.21 %
      - −0.04 % (project row)
      - −0.50 % (project row)
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - sensitivity at the corner's gain code (16, 6, 28), ±5 G secant
      -
      - 53.22 mV/V/G
      - 53.24 mV/V/G
      - 53.22 mV/V/G
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - sensitivity after the gain trim, against tt
      - ±3 %
      - 0
      - +0.049 %
      - +0.006 %
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - settling error at the end of P2, full scale
      - ≤ 0.1 %
-     - 0.008 %
-     - 0.005 %
-     - 0.044 %
-     - extracted core, CI {FINAL}
+     - 0.007 %
+     - 0.004 %
+     - 0.043 %
+     - extracted core, CI a2e54ec
    * - phase margin, worst of P1, P2 at 0 G and P2 at ±5 G
      - ≥ 55°
      - 88.8°
      - 90.2°
      - 88.3°
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - common-mode loop phase margin
      - ≥ 55°
      - 86.1°
      - 84.1°
      - 86.3°
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - gain booster loop margin
      - ≥ 55°
      - 77.7°
      - 76.7°
      - 78.1°
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - ICMFB loop margin, worst of P1 (autozero), P2 at 0 G and P2 at ±5 G (project's own limit)
      - ≥ 55°
      - 73.8°
      - 79.3°
      - 69.7°
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - summing nodes' common mode at the end of P2 against the end of P1, worst of −5, 0 and +5 G (project's
        own limit)
      - ±2.5 mV
      - +0.47 mV
      - −0.98 mV
      - +2.42 mV
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - unity-gain frequency of the differential loop, P1 and P2 at 0 G
      -
      - 3.01, 2.38 MHz
@@ -204,73 +204,73 @@ named corner alone.
      - 71.7, 71.3 dB
      - 72.8, 72.7 dB
      - 70.8, 70.0 dB
-     - extracted core, CI {FINAL} (model bench's core_gain deck)
+     - extracted core, CI a2e54ec (model bench's core_gain deck)
    * - output common-mode error, ends of P1 and P2
      - ≤ 50 mV
      - 4.2 mV
      - 3.0 mV
      - 6.4 mV
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - start-up from a supply ramp
      - ≤ 20 cycles
      - 8
      - 9
      - 7
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - noise, estimate from .noise folded to fs/2 (stretch limit 15)
      - ≤ 25 uG/rtHz
      - 21.2
      - 21.9
      - 21.6
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - supply power
      - ≤ 150 uW
      - 74.9 uW
      - 64.9 uW (measured, not judged)
      - 92.1 uW (measured, not judged)
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - ICMFB's own supply power (the design's target)
      - ≤ 5 uW
      - 3.49 uW
      - 2.61 uW
      - 4.43 uW
-     - schematic ICMFB alone, CI {FINAL} (model bench's icmfb_gain deck)
+     - schematic ICMFB alone, CI a2e54ec (model bench's icmfb_gain deck)
    * - comparator kick, VOUT ±50 ns about the decision
      - ≤ 0.1 LSB
      - 0.029 LSB
-     - 0.015 LSB (measured, not judged)
+     - 0.016 LSB (measured, not judged)
      - 0.048 LSB (measured, not judged)
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - offset before trim, 16 Monte Carlo samples, worst
      - ≤ 1270 mG
      -
      - 848 mG
      -
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - offset after trim at +100 and −100 fF, 16 samples, worst
      - ≤ 40 mG
      -
      - 28.3 mG
      -
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - trim searches converged
      - every sample
      -
      - 16 of 16
      -
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
    * - trim array step at the 63/64, 31/32 and 95/96 carries, 16 samples (project's own limit)
      - 1 ± 0.5 LSB
      -
      - 0.84 to 1.10 LSB
      -
-     - schematic array, CI {FINAL}
+     - schematic array, CI a2e54ec
 
 The noise estimate is a .noise estimate of a clocked circuit, since ngspice has no periodic noise analysis.
 It misses the stretch limit of 15 uG/rtHz at every corner. The sensor's Brownian noise (about 17 uG/rtHz) is
 not included.
 
-The model bench compares the real-number model with the transistors at each corner (CI {FINAL}, extracted
+The model bench compares the real-number model with the transistors at each corner (CI a2e54ec, extracted
 core against the model with parameters from block runs at that corner):
 
 .. list-table::
@@ -382,10 +382,10 @@ Gain trim
 
 The MIM tolerance moves C_A by ±10 %, while the off-chip sensor does not follow it, so the sensitivity is
 trimmed at test. The tester measures at −5 and +5 G at 27 °C and 1.2 V and sets the gain code whose
-sensitivity lies nearest to 53.22 mV/V/G, the typical corner's at code 16 (CI {FINAL}). The first code tried is the one
+sensitivity lies nearest to 53.22 mV/V/G, the typical corner's at code 16 (CI a2e54ec). The first code tried is the one
 computed from the MIM corner, and the gain array's relation places the next. The search ends when two
 adjacent codes lie on either side of the target. One code is 0.9 % of sensitivity, and the range is −14 to
-+14 %. In CI {FINAL} (extracted core) the search found 16, 6 and 28 at tt, slow and fast, each the code
++14 %. In CI a2e54ec (extracted core) the search found 16, 6 and 28 at tt, slow and fast, each the code
 computed from the MIM corner, in two runs each. Before the ICMFB it found 8 and 25 at slow and fast, where
 the summing nodes' common-mode step changed the plates' step (CI 75b426d).
 
@@ -437,7 +437,7 @@ whole macro is not available yet.
      - extracted core, CI 75b426d
    * - lowest loop margin, differential and CM, P1 and P2
      - 85.95° tt, 86.62° slow, 85.97° fast
-     - extracted core, CI {FINAL}
+     - extracted core, CI a2e54ec
 
 .. figure:: ota_core.png
 

@@ -217,7 +217,7 @@ the modes.
        held to +-2.5 mV. Correcting through the C_R drive's low level was not taken: at MIM bcs C_R is 10 %
        low and that level would have to fall below VSS, and the specification sets C_R equal to C_S. The
        ICMFB drives a 0.5 pF pair and the gain array's parked units, the most that the noise budget allows.
-     - The noise bench: 21.23 uG/rtHz at tt against 20.28 before (+0.95) in the CI run of {FINAL}. The
+     - The noise bench: 21.23 uG/rtHz at tt against 20.28 before (+0.95) in the CI run of a2e54ec. The
        quick bench's summing_node_cm row (worst 2.42 mV, fast, +5 G), the loop bench's icmfb_margin row
        (worst 69.7 deg, fast) and the model's nonlinearity row (0.014 % FS at worst) in the same run. The
        crossings have not been run with it.

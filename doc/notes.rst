@@ -276,7 +276,7 @@ cells/icmfb.spice holds SUM's common mode in P2. Two 40 fF capacitors from SUMP 
 a symmetrical OTA compares it with a 0.7 Vdd tap of the VCM divider and drives a node that carries a
 0.5 pF correction capacitor into each summing node and the parked units of the gain array. In P1 the sense
 node is tied to the drive, so the amplifier autozeroes and the drive starts every P2 at the tap plus the
-amplifier's offset. Figures below are signoff sim runs on d154ac2 (schematic) unless named.
+amplifier's offset. Figures below are signoff sim runs on d154ac2 (schematic ICMFB, extracted core) unless named.
 
 Drive range against noise
   Any capacitance on SUM lowers the amplifier's feedback factor: the first cut's 0.64 pF a side (be4dd0b)
@@ -327,9 +327,11 @@ Arrays at their end codes
   The cm bench also runs 0 G with gain code 0 and trim code 0, and with gain code 31 and trim code 127. At
   fast the second leaves no parked unit on the drive and adds the trim array's full common charge, and the
   drive reaches the bottom of its range (0.15 V): SUM's common mode moved by 4.1 mV, against 0.70 mV for the
-  first (signoff sim of the cm bench on a6b5979). Gain code 31 lies three codes above the one that the MIM
-  at bcs calls for, so a part reaches it only with a sensor far from its nominal sensitivity; the 2.5 mV
-  target is held at each corner's own code.
+  first. At slow the first pair of codes parks every unit and leaves the trim array's common charge the
+  other way, and the drive tops out near 0.99 V: 2.9 mV, against 2.0 mV for the second (CI run of a2e54ec).
+  Gain code 31 lies three codes above the one that the MIM at bcs calls for, and code 0 six below slow's, so a
+  part reaches them only with a sensor far from its nominal sensitivity; the 2.5 mV target is held at each
+  corner's own code.
 
 Initial operating point with every code bit high
   In that campaign the cm bench's run at gain code 31 and trim code 127 failed its initial operating point at
@@ -362,7 +364,7 @@ Nonlinearity over the stretch row
   (model, CI run of 75b426d), against none from the model's own equations with SUM held. The ICMFB now
   returns all but 1/(1 + loop gain) of that charge, with a loop gain of 15 to 25 at the ends of its range,
   and the model's nonlinearity is 0.0084 % FS at tt, 0.0059 % at slow and 0.014 % at fast (model, CI run of
-  {FINAL}). The model carries the ICMFB's residual, with the amplifier's gain from its own block deck, not a
+  a2e54ec). The model carries the ICMFB's residual, with the amplifier's gain from its own block deck, not a
   held SUM, so the figure is not zero by construction.
 
 What the model bench does not compare

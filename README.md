@@ -34,9 +34,9 @@ corners and bent the transfer by 0.21 to 0.24 % FS.
 
 ## Results
 
-Every figure in this section comes from one whole run of `.ci/run` in a fresh clone of commit {FINAL} on
-2026-12-24, with an empty HOME, simulated in ngspice 45. It passed (exit 0) in {WALL} s of wall time on 8 cores
-and used {CPU} CPU minutes in all (every process of `make ci`). ota_core ended SIGNOFF PASS and the macro
+Every figure in this section comes from one whole run of `.ci/run` in a fresh clone of commit a2e54ec on
+2026-12-24, with an empty HOME, simulated in ngspice 45. It passed (exit 0) in 1353 s of wall time on 8 cores
+and used 161.9 CPU minutes in all (every process of `make ci`). ota_core ended SIGNOFF PASS and the macro
 SIGNOFF PASS. The OTA core is the extracted layout in every bench, and every other block is its schematic.
 Limits are the specification's, except the rows marked as the project's own. Each row's figure is its worst
 over the corners where it is judged; the datasheet (`doc/datasheet.rst`) gives every corner.
@@ -45,7 +45,7 @@ over the corners where it is judged; the datasheet (`doc/datasheet.rst`) gives e
 |---|---|---|---|---|
 | sensitivity after the gain trim, against typical | ±3 % | +0.049 % | slow | met |
 | transfer error against Vdd·(C1−C2)/C_A, worst of −5, 0, +5 G (function_typical) | ±3 % FS | −0.21 % | tt | met |
-| settling at the end of P2, full scale | ≤ 0.1 % | 0.044 % | fast | met |
+| settling at the end of P2, full scale | ≤ 0.1 % | 0.043 % | fast | met |
 | phase margin, worst of P1, P2 at 0 G and P2 at ±5 G | ≥ 55° | 88.3° | fast | met |
 | common-mode loop phase margin | ≥ 55° | 84.1° | slow | met |
 | output common-mode error, ends of P1 and P2 | ≤ 50 mV | 6.4 mV | fast | met |
@@ -75,11 +75,13 @@ over the corners where it is judged; the datasheet (`doc/datasheet.rst`) gives e
 The three planted faults of the macro are caught: the fixed full C_A by function_typical, the reversed gain bits
 by model_agreement and the mean that rounds down by logic_bench. The swapped cascode gates in the layout are
 caught by LVS. The misses at the crossings of the operating range, which run outside CI, are in
-`signoff/pending`, with the design notes' entry "Crossings"; they were measured before the ICMFB was built.
+`signoff/pending`, with the design notes' entry "Crossings"; their figures come from `make robustness` on
+a6b5979, with the ICMFB, beside the older `make crossings` runs.
 
 No transient of the run stopped with "timestep too small", and no deck was repeated. The campaign outside CI
 that showed it (`make robustness`) and the fixes behind it are in the design notes' entries "Stopped
-transients" and "Steps after a clock edge"; {ROBUST}
+transients" and "Steps after a clock edge"; `make robustness` on a6b5979, with the ICMFB, ran 269 transient
+decks: none stopped, none crawled and no held deck was repeated.
 
 ### Input common-mode feedback
 
@@ -100,13 +102,38 @@ Its whole effect on the noise at tt is +0.95 uG/rtHz: 21.23 uG/rtHz here against
 f0c4752, the last without it (target 1 uG/rtHz); at slow and fast it is +1.04 and +0.86 (20.89 and 20.73
 before). The macro's power at tt rose from 71.5 to 74.9 uW. Without the ICMFB the model's nonlinearity was
 0.209 to 0.238 % FS (CI run of 75b426d). After start-up from the supply ramp the summing nodes' common mode
-moves by {STARTUP_SHIFT} in the last of 25 cycles (start-up bench). With both arrays at their end codes at 0 G
-(cm bench) it moves by {ENDS}.
+moves by 0.17 mV at tt, 0.92 mV at slow and 1.82 mV at fast in the last of 25 cycles (start-up bench). With
+both arrays at their end codes at 0 G (cm bench) it moves by 0.12 and 0.75 mV at tt, 2.88 and 2.02 mV at slow,
+and 0.70 and 4.12 mV at fast (gain code 0 with trim code 0, then gain code 31 with trim code 127); the two past
+2.5 mV sit at the ends of the drive's range, with codes that those corners' MIM does not call for (design
+notes, "Arrays at their end codes").
 
 The CPU time by bench below is the user and system time of every ngspice process of that run, each timed by
 `.ci/run` on its own, so processes that shared the cores are not counted twice.
 
-{CPU_TABLE}
+| Configuration and bench | ngspice CPU minutes | Runs |
+|---|---|---|
+| sense trim (16 samples) | 116.0 | 112 |
+| sense startup | 7.2 | 3 |
+| sense loop | 5.6 | 24 |
+| sense chain | 5.4 | 20 |
+| sense cm | 5.0 | 3 |
+| sense faults (three planted faults) | 4.2 | 19 |
+| sense model | 3.5 | 18 |
+| sense quick | 3.3 | 3 |
+| sense settle | 3.2 | 3 |
+| sense carry (16 samples) | 1.7 | 16 |
+| sense noise | 1.5 | 12 |
+| ota_core core_loop | 1.1 | 3 |
+| sense power | 1.0 | 3 |
+| tests | 0.0 | 3 |
+| all ngspice processes | 158.6 | 242 |
+
+Before the ICMFB the CI run of 75b426d took 985 s and 119.7 CPU minutes (117.2 in ngspice); the ICMFB's devices
+and the clock-source capacitors that let the solver see every clock corner (design notes, "Steps after a clock
+edge") cost most of the difference, and a trial run of the same circuit on d154ac2 took 1296 s and 147.7 CPU
+minutes (103.8 in the trim Monte Carlo), so the CPU time of the same decks varies by about a tenth between runs
+on this machine.
 
 The logic bench (Icarus) and the flow bench (OpenROAD) run no ngspice and are in the total only.
 
@@ -115,12 +142,12 @@ The logic bench (Icarus) and the flow bench (OpenROAD) run no ngspice and are in
 `rtl/sense_model.sv` is a real-number model of the sensor, the charge amplifier cycle by cycle, the gain and
 trim arrays and the comparator. The model bench (`scripts/model.py`) takes the core's gain against output
 swing, its settling, the front end's 0 G offset and the ICMFB amplifier's gain from block runs at the corner,
-and the capacitors from the netlist at the corner's MIM parameter, then compares the model's ±5 G sensitivity with the whole
-circuit's at the same corner. The logic bench (`scripts/logic.py`) runs trim_ctrl around the model in Icarus
-over 41 imbalances across ±100 fF and five comparator offsets across ±15 mV, with and without noise, and a
-reset test from unknown and random states. `scripts/flow.py` runs the kit's stock OpenROAD flow on trim_ctrl
-(`flow/trim_ctrl`) and times the routed design at the slow and fast corners with 5 % derates. The datasheet
-is `doc/datasheet.rst`; `make plots` redraws its curves.
+and the capacitors from the netlist at the corner's MIM parameter, then compares the model's ±5 G sensitivity
+with the whole circuit's at the same corner. The logic bench (`scripts/logic.py`) runs trim_ctrl around the
+model in Icarus over 41 imbalances across ±100 fF and five comparator offsets across ±15 mV, with and without
+noise, and a reset test from unknown and random states. `scripts/flow.py` runs the kit's stock OpenROAD flow on
+trim_ctrl (`flow/trim_ctrl`) and times the routed design at the slow and fast corners with 5 % derates. The
+datasheet is `doc/datasheet.rst`; `make plots` redraws its curves.
 
 Outside CI, `make calibration` runs the full calibration record on the model (200 parts over the imbalance
 range), `make crossings` the crossings of the corners (`CROSSING_JOBS=N` sets how many run at once), and
