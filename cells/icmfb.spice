@@ -3,7 +3,7 @@
 * SENSE CAPACITORS
 * sense averages the summing nodes' common mode. In P1 it is tied to drive, so the amplifier autozeroes on its
 * own output and drive starts each P2 at ref plus the amplifier's offset. ref is 0.7 Vdd: the fast corner
-* (MIM low) needs drive to fall by up to 0.6 V at 1.32 V, the slow corner (MIM high) to rise by about 0.2 V
+* (MIM low) needs drive to fall by up to 0.7 V at 1.32 V, the slow corner (MIM high) to rise by about 0.2 V
 * at 1.08 V.
 xcsp sense sump cap_cmim w=5.1u l=5.1u ; 40 fF, against about 10 fF of gate and switch on sense
 xcsn sense sumn cap_cmim w=5.1u l=5.1u ; as xcsp
@@ -33,7 +33,7 @@ xsource out loadr vdd vdd sg13_lv_pmos w=12u l=4u ng=4 as=3.18p ad=2.28p ps=17.1
 
 * SINK MIRROR
 * Self-biased cascode: the drop across xrcross puts about 0.14 V on the bottom devices, enough to saturate them
-* in weak inversion, and the wide cascodes keep the gain above 300 down to 0.3 V of drive at every corner.
+* in weak inversion, and the wide cascodes keep the gain near 300 down to 0.3 V of drive at every corner.
 xcross cross loads vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xrcross cross crossb vss rhigh w=0.5u l=95u ; 280 k
 xcbyp cross crossb cap_cmim w=18.2u l=18.2u ; 0.5 pF: above 1 MHz the mirror acts as a plain diode, with no RC pole
