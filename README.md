@@ -137,6 +137,9 @@ on this machine.
 
 The logic bench (Icarus) and the flow bench (OpenROAD) run no ngspice and are in the total only.
 
+The same run on a fresh clone of c744617, which changes only the documents, gave every value of `values.csv`
+identically and passed (SIGNOFF PASS for both) in 1276 s and 150.5 CPU minutes (147.4 in ngspice).
+
 ## Model, logic and flow
 
 `rtl/sense_model.sv` is a real-number model of the sensor, the charge amplifier cycle by cycle, the gain and
