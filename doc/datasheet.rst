@@ -267,8 +267,9 @@ named corner alone.
      - schematic array, CI a2e54ec
 
 The noise estimate is a .noise estimate of a clocked circuit, since ngspice has no periodic noise analysis.
-It misses the stretch limit of 15 uG/rtHz at every corner. The sensor's Brownian noise (about 17 uG/rtHz) is
-not included.
+The limit is met at the three corners. At 85 °C the estimate exceeds 25 uG/rtHz at 1.08 V with tt, ss and ff
+devices, and at 1.2 V with ss devices. It misses the stretch limit of 15 uG/rtHz at every corner. The sensor's
+Brownian noise (about 17 uG/rtHz) is not included.
 
 The model bench compares the real-number model with the transistors at each corner (CI a2e54ec, extracted
 core against the model with parameters from block runs at that corner):

@@ -228,6 +228,11 @@ the modes.
      - The plan's noise line gives the shares of the total and aims at the input pair and the part outside
        the OTA too.
      - The noise bench's printed device contributions.
+   * - At 85 C the noise exceeds 25 uG/rtHz at 1.08 V with every process and at 1.2 V with ss; the
+       documents named ff alone.
+     - minor
+     - The datasheet and pending row crossing_noise name each point.
+     - CI prints the pending list.
 
 Checked and found sound: moving the carry case to a trim-array block bench (a behavioural model of the two
 searches with a 0.5 LSB step error at 63/64, +-13 codes of comparator offset and 0.32 LSB of decision noise
