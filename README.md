@@ -140,6 +140,15 @@ The logic bench (Icarus) and the flow bench (OpenROAD) run no ngspice and are in
 The same run on a fresh clone of c744617, which changes only the documents, gave every value of `values.csv`
 identically and passed (SIGNOFF PASS for both) in 1276 s and 150.5 CPU minutes (147.4 in ngspice).
 
+The same run on a fresh clone of 588b6d2, which also changes only the documents, gave the worst figure of every
+row of the results table identically, with no repeated deck, and passed (SIGNOFF PASS for both), but it missed
+both time aims: 2274 s of wall time against 30 minutes and 266.2 CPU minutes against 200 (261.3 in ngspice).
+Every bench took 1.6 to 2 times the ngspice CPU minutes of the table above: trim 187.5, startup 12.6, loop 9.3,
+chain 9.0, cm 8.4, faults 8.3, quick 6.6, settle 5.3, model 5.0, carry 3.2, noise 2.9, ota_core core_loop 1.6
+and power 1.6. The machine of that run (8 cores of an Intel Xeon at 2.00 GHz) is slower: the quick bench at tt,
+run alone on it while idle, took 2.0 CPU minutes against 1.1 a corner in the run of a2e54ec. On such a machine
+the trim Monte Carlo has to become cheaper before CI fits 200 CPU minutes; this is not done yet.
+
 ## Model, logic and flow
 
 `rtl/sense_model.sv` is a real-number model of the sensor, the charge amplifier cycle by cycle, the gain and
